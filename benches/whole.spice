@@ -1,0 +1,42 @@
+* Whole readout with its sequencer and the bench ETF
+* The including deck defines etf_amp and the sources of mode and pt4..pt0,
+* and the models ola_sequencer_model, ola_to_digital and ola_to_analog.
+
+* supplies, ramped
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddd vddd 0 pwl(0 0 1u {vdd})
+Vddh vddh 0 pwl(0 0 1u {vdd})
+
+* 75 MHz clock with real edges behind 50 Ohm
+Vclk clk_src 0 pulse(0 {vdd} 1.5u 200p 200p 6.4667n 13.3333n)
+Rclk clk_src clk 50
+
+* reset released once the reference has started, conversion started at once
+Vrst rst_src 0 pwl(0 0 2u 0 2.0002u {vdd})
+Rrst rst_src rst_n 1k
+Vstart start_src 0 pwl(0 0 1u {vdd})
+Rstart start_src start 1k
+
+* sequencer
+Xseq vddd 0 clk rst_n start mode pt4 pt3 pt2 pt1 pt0 msb
++ drive up en sat cnt_rst_n strobe idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
++ ola_sequencer_io
+
+* heater buffer and bench ETF
+Xheat drive 0 0 vddh vddh heater sky130_fd_sc_hd__buf_8
+Xetf heater 0 etfp etfn etf amp={etf_amp} tk=300.15
+
+* readout
+Xro vdda 0 etfp etfn idac5 idac4 idac3 idac2 idac1 idac0 half
++ up en sat cnt_rst_n strobe q0 q1 q2 q3 q4 q5 q6 msb ola_readout
+
+* read-out and status loads
+Cq0 q0 0 5f
+Cq1 q1 0 5f
+Cq2 q2 0 5f
+Cq3 q3 0 5f
+Cq4 q4 0 5f
+Cq5 q5 0 5f
+Cq6 q6 0 5f
+Cterr trim_error 0 5f
+Cbusy busy 0 5f

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases through it. A second review of the plan followed. Each finding is kept here with its
+failing case, its severity, the fix and the test or run that covers it. Where that test or run
+does not exist yet, the row says so and the item stands in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Square drive and square reference pass the ETF's odd harmonics. At 45 degrees the
+       count's zero sits near 46.8 degrees, and a sinusoid-fed model misses the transistors'
+       4-frame difference by about 8 counts.
+     - blocker
+     - The zoom sweep feeds the model a sinusoidal control current; the agreement test feeds it
+       the bench ETF's waveform; the bench ETF's interpolation error is its own datasheet curve.
+     - Model bench and model agreement in the top bench: not built yet.
+   * - R2
+     - One small-signal gm cannot match the pair at 17 mV of ETF DC plus 10 mV of AC (3.5 to 6.5%
+       compression, 3 to 5 counts).
+     - major
+     - The model takes the pair's output current against input over plus or minus 40 mV at each
+       corner, with the ETF's DC applied.
+     - The gm bench prints the large-signal curve and the compression at 27 mV; the model that
+       uses it is not built yet.
+   * - R3
+     - By the diffusivity law the ETF sits near 58 degrees at 125 C (65 with a five-section
+       ladder), and the 22.5-degree total wraps the counter.
+     - major
+     - The top bench holds the ladder at 45 degrees at every corner; the etf bench measures the
+       ladder's own law.
+     - Top bench at every corner (the ETF at its 300.15 K setting); etf bench.
+   * - R4
+     - The MSB latched on the edge where the 90-degree reference ends gives a 4-count hysteresis.
+     - minor
+     - The MSB is latched at clock 4 of the frame, when every reference is low.
+     - The sequencer strobes at clock 4; the sweep to 85 degrees on the model is not built yet.
+   * - R5
+     - Two budget lines did not add up (gm times CCO gain, and the noise estimate without the
+       2/pi of square demodulation).
+     - minor
+     - gm 0.8 to 1 mS at 8 MHz/uA; noise restated.
+     - The gm and cco benches print the gm and CCO gain; noise row not built yet.
+   * - L1
+     - Edge-counted totals carry 2.4 counts rms of quantisation, so model and transistors agree
+       within 2 counts at all corners by chance only.
+     - blocker
+     - Both sides resolve their totals to fractions of a CCO cycle; the raw totals still judge
+       phase detection.
+     - The top bench prints both totals resolved from the CCO waveform; unit tests of the
+       resolved total in ola. The model side is not built yet.
+   * - L2
+     - The IDAC step is 3.2 to 4.4% of the CCO current at ff_hot, so the search ends 5 to 6.5%
+       low, and at the 10 mV test the needed code can fall below 0.
+     - major
+     - Half-LSB cell after the search; IDAC range and LSB budgeted per corner with the
+       reference spread; the thermopile wired so its DC lowers the CCO current.
+     - Top bench (cco_trim) at every corner; search bench (cco_trim_mismatch).
+   * - L3
+     - A search trial above 300 MHz wraps the counter and reads as slow; nothing flags a search
+       that ends at code 0 or 63.
+     - major
+     - The counter saturates at 64 while sat is high; trim_error flags the end codes.
+     - Sequencer RTL test with a fast and a slow CCO; counter bench at 400 MHz with saturation;
+       one search run on transistors with the CCO forced fast.
+   * - L4
+     - A pfet_01v8 diode at ctrl leaves ctrl near 0.3 V at ss_cold, below the pair's common
+       source.
+     - major
+     - pfet_01v8_lvt for the CCO's input diode, its mirrors and the gm stage's load.
+     - The lag bench prints the pair's drain-source voltage at every corner.
+   * - L5
+     - A counter reset released while it counts can split the counter.
+     - minor
+     - The synchronisers are cleared with the counter, and the counter is released while en is
+       low, with a held frame between groups.
+     - Sequencer RTL test (en low at every release); top bench.
+   * - B1
+     - The edge counter's lost fractional cycles set the zoom error: about 1 degree at 1 mV with
+       dither, 0.06 degrees with the phase known to 1/16 cycle.
+     - blocker
+     - Frame-wise IDAC dither; the zoom_error row stays at 1 mV and pending until three recorded
+       attempts settle it; a sub-cycle capture of the CCO phase follows.
+     - Model bench: not built yet.
+   * - B2
+     - The search misses 5% at the fast corners.
+     - major
+     - As L2.
+     - As L2.
+   * - B3
+     - The IDAC range did not cover its own contributors.
+     - major
+     - As L2.
+     - As L2; the idac bench prints range and LSB at every corner.
+   * - B4
+     - CI exceeded 30 minutes by the plan's own figures.
+     - major
+     - Search steps of 40 clocks, a one-frame mismatch measurement, a shorter top run; the rate
+       of ngspice measured.
+     - CPU time of each bench and the CI wall time, recorded in the README.
+   * - B5
+     - The noise estimate was low by 1.64.
+     - minor
+     - Noise restated as 0.047 to 0.054 degrees; the row needs at most 22 nV/rtHz.
+     - Noise row (stretch): not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With 1 mV at 8 MHz/mV, rounding at the two reference edges of each frame leaves about
+       0.35 degrees rms after 1024 dithered frames, against the 0.1-degree limit; 1/16-cycle
+       capture reaches 0.06 degrees, so the row is not out of reach, and adding the capture later
+       changes the CCO's load, the counter and the power budget.
+     - blocker
+     - Still open. The capture is not in the first circuit. Its load on the CCO and its power are
+       to be budgeted before the core is drawn.
+     - Pending list (zoom error and the capture).
+   * - S2
+     - At 70 degrees a diffusive ETF's harmonics move the decoded phase about 2 degrees from the
+       control current's phase, and the two neighbouring fine windows differ by 0.2 degrees.
+     - major
+     - Not built yet. The model sweep with the ETF waveform, forcing both neighbouring windows,
+       is to be held to 0.1 degrees, and the decoder is to carry the ETF's harmonics.
+     - Pending list (model).
+   * - S3
+     - A counter that loses half its count at ss_hot still passes the sign and difference rows,
+       and the agreement test compares totals rebuilt from the CCO waveform.
+     - major
+     - Fixed. The top bench counts the CCO edges in the waveform, signed by the synchronised
+       direction and gated by the synchronised enable, and each raw total must equal them.
+     - Own row counter_exact in the top bench at every corner.
+   * - S4
+     - A slow, hot part with a gm offset that needs code 5 runs its first trial at code 32, near
+       300 MHz, above the counter's 250 MHz budget.
+     - major
+     - Fixed. The counter has a two-level carry look-ahead, and its bench runs it at 400 MHz,
+       up and down and saturating, at every corner.
+     - Own row counter_speed at every corner.

@@ -1,0 +1,1 @@
+"""Phase readout measurement and decoding."""
