@@ -1,0 +1,109 @@
+* gm stage transfer, offset and power
+
+* Ramp the supply and the reference current
+Vsup vdd 0 pwl(0 0 1u {vdd})
+Vgm_supply vdd vdd_gm 0
+Iref vdd ib pwl(0 0 1u 5u)
+Cib ib 0 10f
+
+* Drive 10 kOhm a leg at 0.9 V common mode
+Vcm cm 0 pwl(0 0 1u 0.9)
+Vdiff diff 0 dc 0 ac 1
+Ep leg_p cm diff 0 0.5
+En leg_n cm diff 0 -0.5
+Rp leg_p inp 10k
+Rn leg_n inn 10k
+Cinp inp 0 10f
+Cinn inn 0 10f
+
+Xgm vdd_gm 0 inp inn out ib ola_gm
+
+* Hold out at the control voltage of a CCO at 16 uA
+* The output is held at this voltage through an ammeter, so the pair's current is read at a fixed ctrl.
+Xcco vdd 0 ctrl clk ola_cco
+Isink ctrl 0 pwl(0 0 1u 16u)
+Cctrl ctrl 0 10f
+Cclk clk 0 10f
+Ehold hold 0 ctrl 0 1
+Vout out hold 0
+
+.control
+set num_threads=1
+save i(vgm_supply) i(vout) v(out) v(vdd) v(ib) v(ctrl) v(inp) v(inn) v(xgm.tail) v(xgm.drain_p) v(xgm.drain_n) v(xgm.mirror) v(xgm.cascode)
+
+* Ramp up and read the supply current
+echo "gm bench: supply ramp"
+tran 2n 4u
+meas tran supply_current avg i(vgm_supply) from=3u to=4u
+meas tran supply find v(vdd) at=4u
+let power_uw = (supply_current + 5e-6) * supply * 1e6
+echo "power_uw = $&power_uw"
+
+* Read the operating point
+* The sources ramp in the transient alone, so set their final values for the DC analyses.
+echo "gm bench: operating point"
+alter @vsup[dc] = $&supply
+alter @iref[dc] = 5e-6
+alter @vcm[dc] = 0.9
+alter @isink[dc] = 16e-6
+op
+let vds_p = v(xgm.drain_p) - v(xgm.tail)
+let vds_n = v(xgm.drain_n) - v(xgm.tail)
+let vds_pair_min_v = vds_p
+if vds_n < vds_p
+  let vds_pair_min_v = vds_n
+end
+let vcas_p = v(xgm.mirror) - v(xgm.drain_p)
+let vcas_n = v(out) - v(xgm.drain_n)
+let vds_cascode_min_v = vcas_p
+if vcas_n < vcas_p
+  let vds_cascode_min_v = vcas_n
+end
+let ctrl_v = v(ctrl)
+let ib_v = v(ib)
+echo "vds_pair_min_v = $&vds_pair_min_v"
+echo "vds_cascode_min_v = $&vds_cascode_min_v"
+echo "ctrl_v = $&ctrl_v"
+echo "ib_v = $&ib_v"
+
+* Sweep the input over 40 mV either way
+echo "gm bench: transfer sweep"
+dc vdiff -40m 40m 1m
+meas dc i_m40 find i(vout) at=-40m
+meas dc i_m27 find i(vout) at=-27m
+meas dc i_m10 find i(vout) at=-10m
+meas dc i_m1 find i(vout) at=-1m
+meas dc i_0 find i(vout) at=0
+meas dc i_p1 find i(vout) at=1m
+meas dc i_p10 find i(vout) at=10m
+meas dc i_p27 find i(vout) at=27m
+meas dc i_p40 find i(vout) at=40m
+let gm = (i_p1 - i_m1) / 2e-3
+let gm_ms = gm * 1e3
+let offset_mv = i_0 / gm * 1e3
+let compression_pct = 100 * (1 - (i_p27 - i_m27) / 2 / (gm * 27e-3))
+let iout_m40_ua = i_m40 * 1e6
+let iout_m27_ua = i_m27 * 1e6
+let iout_m10_ua = i_m10 * 1e6
+let iout_p10_ua = i_p10 * 1e6
+let iout_p27_ua = i_p27 * 1e6
+let iout_p40_ua = i_p40 * 1e6
+echo "gm_ms = $&gm_ms"
+echo "iout_m40_ua = $&iout_m40_ua"
+echo "iout_m27_ua = $&iout_m27_ua"
+echo "iout_m10_ua = $&iout_m10_ua"
+echo "iout_p10_ua = $&iout_p10_ua"
+echo "iout_p27_ua = $&iout_p27_ua"
+echo "iout_p40_ua = $&iout_p40_ua"
+echo "compression_pct = $&compression_pct"
+echo "offset_mv = $&offset_mv"
+
+* Measure the stage's own lag at the drive frequency
+echo "gm bench: ac at 1.171875 MHz"
+ac lin 1 1.171875e6 1.171875e6
+let stage_lag_deg = -180 / pi * ph(i(vout))
+echo "stage_lag_deg = $&stage_lag_deg"
+rusage
+.endc
+
+.end

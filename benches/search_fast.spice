@@ -1,0 +1,27 @@
+Trim search with the CCO forced fast, 1 mV ETF
+.param etf_amp=1m
+.model ola_sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ola_sequencer_cosim.vvp"] delay=100p
+.include $ROOT/benches/models.spice
+.include $ROOT/benches/etf.spice
+.include $ROOT/benches/sequencer_io.spice
+.include $ROOT/circuits/ola_readout.spice
+.include $ROOT/benches/whole.spice
+
+* Pull 60 uA more from ctrl, so the CCO runs above 300 MHz even at code 0
+Ifast xro.ctrl 0 dc 0 pwl(0 0 1u 60u)
+
+* trim-only conversion
+Vmode mode 0 0
+Vpt4 pt4 0 0
+Vpt3 pt3 0 0
+Vpt2 pt2 0 0
+Vpt1 pt1 0 0
+Vpt0 pt0 0 0
+
+.control
+set num_threads=1
+save v(xro.clk) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
+tran 100p 7.3u
+write search_fast.raw
+.endc
+.end

@@ -1,0 +1,26 @@
+"""Sequencer reset test in Icarus: outputs unknown after reset."""
+
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def main():
+    with tempfile.TemporaryDirectory() as folder:
+        image = pathlib.Path(folder) / "reset.vvp"
+        print("compiling the reset test", flush=True)
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/sequencer_reset_tb.sv"),
+                        str(ROOT / "rtl/ola_sequencer.sv")], check=True)
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600, check=True)
+    print(run.stdout, flush=True)
+    match = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
+    if not match:
+        sys.exit("the reset test printed no result")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,56 @@
+// Sequencer reset test
+`timescale 1ps/1ps
+
+module sequencer_reset_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start;
+    logic       mode;
+    logic [4:0] phase_test;
+    logic       msb;
+    logic       drive, up, en, sat, cnt_rst_n, strobe, half, trim_error, busy;
+    logic [5:0] idac;
+
+    ola_sequencer dut (.*);
+
+    always #6667 clk = ~clk;
+
+    // Count every output bit that is unknown
+    function automatic integer unknown_bits();
+        logic [15:0] outputs;
+        integer count;
+        outputs = {drive, up, en, sat, cnt_rst_n, strobe, idac, half, trim_error, busy};
+        count = 0;
+        for (int i = 0; i < 16; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    integer worst = 0;
+
+    initial begin
+        // Inputs unknown while reset is asserted, then driven
+        start = 1'bx;
+        mode = 1'bx;
+        phase_test = 'x;
+        msb = 1'bx;
+        repeat (3) @(posedge clk);
+        #1000;
+        worst = unknown_bits();
+        $display("unknown outputs in reset: %0d", worst);
+        start = 1'b1;
+        mode = 1'b1;
+        phase_test = 5'd4;
+        msb = 1'b0;
+        rst_n = 1'b1;
+
+        // Run a whole search and part of the test, checking every clock
+        repeat (1200) begin
+            @(negedge clk);
+            if (unknown_bits() > worst) worst = unknown_bits();
+        end
+        $display("unknown_outputs = %0d", worst);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,287 @@
+Phase readout datasheet
+=======================
+
+The readout digitises the phase lag of an electro-thermal filter (ETF) heated at
+1.171875 MHz, 75 MHz divided by 64. The ETF's thermopile drives a gm stage, whose output current
+is summed with the current of a 6-bit IDAC into the control node of a three-stage
+current-starved ring oscillator (CCO). A 7-bit up/down counter of sky130_fd_sc_hd cells counts
+the CCO's rising edges. Its direction follows a reference of phase Φ that is aligned to the drive
+frame, so over one drive period the CCO's mean frequency cancels and the count changes by an
+amount proportional to sin(φ − Φ), where φ is the lag of the CCO control current behind the
+drive. The counter is both demodulator and integrator, so the readout needs no analog
+demodulator or chopper. A kit flip-flop latches the counter's MSB once a frame for the
+sequencer.
+
+Every figure below comes from schematic simulation in ngspice with the sky130A models, junction
+areas on every device and 10 fF of estimated wire capacitance on every net between blocks. No
+block is drawn yet. Each figure names the bench and corner that made it.
+
+Operation
+---------
+
+A frame is one drive period of 64 clocks, so one clock is 5.625 degrees of phase. The heater is
+driven high during clocks 32 to 63 of each frame. The reference for phase code k (0 to 16,
+Φ = 5.625k degrees) is high from clock 16 + k to clock 47 + k, and the counter counts up while
+it is high. Every reference is low during clocks 0 to 15, so each frame has exactly 32 up and 32
+down clocks, and a change of Φ at the frame boundary leaves the balance intact. The MSB is latched
+at clock 4.
+
+The direction and enable reach the counter through two-flop synchronisers clocked by the CCO.
+Their delay is a fixed number of CCO edges, and the direction changes alternate in sign, so the
+delay cancels over a frame and adds no phase lag.
+
+A conversion runs these steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - Heater
+     - Counter
+   * - Pre-settle
+     - 1 frame
+     - toggled at 37.5 MHz, same mean power
+     - held in reset
+   * - Search
+     - 6 steps of 40 clocks
+     - toggled
+     - reset, counts up for 32 clocks, saturates at 64, bit 6 latched
+   * - Settle
+     - rest of the frame and 2 frames
+     - drive
+     - held in reset, half-LSB cell on
+   * - Fixed phase (test)
+     - 4 frames, then 1 held frame, repeated
+     - drive
+     - released while held, counts, read while held
+
+Each search step sets one IDAC bit, MSB first, and counts CCO edges for 32 clocks. A count of 64
+or more means the CCO runs above 150 MHz, and the bit is cleared again. A search that ends at
+code 0 with bit 6 set, or at code 63 with bit 6 clear, raises trim_error. The heater keeps its
+mean power during the search, so the IDAC also absorbs the ETF's DC output and the gm stage's
+offset. After the search the half-LSB cell centres the remaining error.
+
+The coarse and fine conversions with frame-wise IDAC dither are not built yet. In this release
+mode 0 runs the trim alone and mode 1 runs the fixed-phase test after the trim.
+
+Interfaces
+----------
+
+ola_readout, the analog core with the counter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - thermopile, 0.9 V common mode; a positive inp − inn lowers the CCO current
+   * - code5 to code0, half
+     - input
+     - IDAC code and half-LSB cell, high steers current into the CCO
+   * - up, en, sat, rst_n
+     - input
+     - counter direction, enable, saturation at 64 and asynchronous clear
+   * - strobe
+     - input
+     - MSB latch clock
+   * - q0 to q6
+     - output
+     - counter state, two's complement
+   * - msb
+     - output
+     - latched MSB
+
+ola_sequencer (rtl/ola_sequencer.sv), clocked at 75 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 75 MHz clock, asynchronous reset
+   * - start, mode
+     - input
+     - start a conversion; 0 trims only, 1 adds the fixed-phase test
+   * - phase_test[4:0]
+     - input
+     - phase code of the fixed-phase test, clipped to 16
+   * - msb
+     - input
+     - latched counter MSB
+   * - drive
+     - output
+     - heater drive
+   * - up, en, sat, cnt_rst_n, strobe
+     - output
+     - counter controls
+   * - idac[5:0], half
+     - output
+     - IDAC code and half-LSB cell
+   * - trim_error, busy
+     - output
+     - search ended at an end code; conversion running
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+     - Figures (schematic)
+   * - ola_bias
+     - beta multiplier, K = 4, nfet_01v8 units of 2/2 um, res_high_po of about 30 kOhm,
+       pfet_01v8_lvt mirrors; a start-up whose kick turns off once the loop conducts
+     - ib_gm 4.96 uA and ib_idac 2.48 uA at tt, 3.79/1.89 uA at ss_cold, 7.42/3.71 uA at
+       ff_hot; 22.5 uW at tt; start within 0.91 us of the supply crossing 1.62 V; loop gain
+       0.532 to 0.549 (startup and bias_loop benches, five corners)
+   * - ola_gm
+     - nfet_01v8_lvt pair, two units of 26/0.25 um a side, lvt cascodes on both drains,
+       pfet_01v8_lvt mirror load, 16-unit tail of about 77 uA
+     - gm 0.806 mS, 145 uW, 2.5% compression at 27 mV at tt; gm 0.52 mS at ff_hot (gm bench);
+       offset sigma 2.92 mV over the 12-sample run at tt (gm bench), 2.47 mV over a 200-sample run
+       outside sign-off
+   * - ola_cco
+     - pfet_01v8_lvt control diode mirrored into three current-starved stages with MIM load
+       capacitors, two-inverter output buffer
+     - 150 MHz at 15.4 uA, 8.5 MHz/uA, 300 MHz at 33.3 uA, 77 uW at 150 MHz, ctrl at 1.34 V,
+       ctrl pole 0.30 degrees at 1.17 MHz (cco bench, tt)
+   * - ola_idac
+     - 63 unit nfet_01v8 sources of 0.5/4 um in binary groups, 8 fixed units, a half-LSB cell,
+       each group steered between ctrl and a dump at vdd by an NMOS pair with its own drivers
+     - fixed part 5.01 uA, LSB 0.626 uA, full scale 44.5 uA, half cell 0.28 uA, worst DNL
+       0.04 LSB (idac bench, ss_hot)
+   * - ola_counter
+     - seven dfrtp toggle flops with a two-level carry look-ahead, two-flop synchronisers on up
+       and en, saturation at 64, dfxtp MSB latch
+     - counts 30 up and down and saturates at 64 at 400 MHz at every corner (counter bench)
+
+The lag from the 20 kOhm source to the CCO control current is 0.777 to 0.909 degrees over the
+corners, a spread of 0.132 degrees (lag bench). The pair's drain-source voltage is at least
+0.143 V, at ss_cold.
+
+Whole circuit
+-------------
+
+The top bench runs the whole readout on transistors, with the sequencer in d_cosim and the bench
+ETF at 10 mV and 45 degrees: the search, the settle frames, then four frames at 22.5 degrees, a
+held frame, four frames at 67.5 degrees and a held frame. It reads the raw counter totals in the
+held frames, counts the CCO's edges in the waveform as the synchronised direction and enable
+gate them, and resolves both totals to fractions of a CCO cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search code
+     - CCO from 150 MHz
+     - Totals at 22.5 and 67.5 degrees
+     - Resolved totals
+     - Readout power
+   * - tt
+     - 28
+     - +0.47%
+     - 57, −43
+     - 54.23, −43.92
+     - 0.361 mW
+   * - ss_cold
+     - 38
+     - −0.88%
+     - 47, −38
+     - 48.48, −38.98
+     - 0.249 mW
+   * - ss_hot
+     - 25
+     - +1.27%
+     - 44, −32
+     - 40.71, −32.84
+     - 0.320 mW
+   * - ff_cold
+     - 26
+     - +2.61%
+     - 59, −47
+     - 60.26, −49.13
+     - 0.464 mW
+   * - ff_hot
+     - 2
+     - +0.93%
+     - 29, −23
+     - 28.02, −22.72
+     - 0.597 mW
+
+Over 12 mismatch samples at tt the search leaves the CCO within −2.92% and +1.20% of 150 MHz
+(search bench, 1 mV ETF).
+
+Limitations
+-----------
+
+At ff_hot the control diode sits only about 0.24 V below vdd, so the gm stage's output mirror
+leaves saturation. Its gm falls to 0.52 mS and it sinks about 11 uA at zero input, which is why
+the search ends at code 2 there. A part whose offset adds to this can reach code 0 and raise
+trim_error. At ff_cold the total at 22.5 degrees reaches 59 counts, close to the counter's
+limit of 63. The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and a
+sub-cycle capture of the CCO's phase is still to come.
+
+Bench ETF
+---------
+
+The ETF is a bench model: a heater on the drive buffer, a five-section thermal RC ladder and a
+thermopile of 20 kOhm (10 kOhm a leg) at 0.9 V common mode. The ladder's time constants follow
+silicon's thermal diffusivity, D proportional to T^-1.8 (van Vroonhoven and Makinwa, "Thermal
+diffusivity sensing: a new temperature sensing paradigm", CICC 2011). A lumped ladder does not
+follow the diffusive T^0.9 phase law exactly, so its own law is quoted here, from the etf bench:
+38.50 degrees at −10 C, 45.00 degrees at 27 C and 58.09 degrees at 125 C, within the 0 to
+90 degrees that the readout covers (the diffusive law would give 40.0 and 58.0 degrees). Its DC
+output is 1.13 times its fundamental's amplitude, and its third and fifth harmonics are 15.1%
+and 5.8% of the fundamental. The whole-circuit benches hold the ladder at its 27 C setting at
+every corner, so the ETF sits at 45 degrees there.
+
+Changes from the published readout
+----------------------------------
+
+The design ports the 0.16 um readout of Quan, Sonmez, Sebastiano and Makinwa ("A 4600 um2
+1.5 C (3 sigma) 0.9 kS/s Thermal-Diffusivity Temperature Sensor with VCO-Based Readout",
+ISSCC 2015, paper 27.8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Published
+     - Here
+     - Reason
+   * - 0.16 um, analog at 1.35 V
+     - SKY130, one 1.8 V supply
+     - the microcontroller's supply
+   * - CCO trimmed to 220 MHz
+     - 150 MHz
+     - the sky130_fd_sc_hd counter must keep up at ss, 1.62 V and 125 C with 10 mV of modulation
+   * - ramp search of the IDAC
+     - successive approximation, 6 steps of 32 clocks against 64, then a half-LSB cell
+     - shorter, deterministic, and within 5% at the fast corners
+   * - 6-bit counter
+     - 7 bits, saturating in the search
+     - 64 counts must be seen in the search, and a fast trial must not wrap
+   * - near-minimum input pair
+     - larger pair, cascoded
+     - offset sets the IDAC range; the cascodes keep the Miller capacitance of the output side
+       off the input, which set the lag
+   * - plain CCO control
+     - pfet_01v8_lvt control diode
+     - a pfet_01v8 diode leaves no headroom for the gm stage at ss_cold
+   * - fixed IDAC code during conversion
+     - frame-wise dither of one LSB (not built yet)
+     - breaks the tones of the counter's quantisation
+   * - linear phase interpolation
+     - exact arctangent (ola.decode)
+     - removes 0.19 degrees of systematic error
