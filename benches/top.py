@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ola import measure, raw  # noqa: E402
+from ola import measure, whole  # noqa: E402
 
 CLOCK_PERIOD = 1.0 / 75e6
 TARGET_HZ = 150e6
@@ -85,7 +85,6 @@ def write_deck(folder, header, netlist, vdd):
 
 def run_ngspice(deck, folder):
     print(f"running ngspice on {deck}", flush=True)
-    started = clock.process_time()
     begun = clock.time()
     with open(folder / "top.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -96,61 +95,41 @@ def run_ngspice(deck, folder):
     children = os.times()
     print(f"ngspice took {clock.time() - begun:.0f} s wall, "
           f"{children.children_user + children.children_system:.0f} s CPU", flush=True)
-    del started
 
 
-def window_total(plot, time, vdd, start, stop):
+COUNT = [f"v(q{i})" for i in range(7)]
+CODE = [f"v(idac{i})" for i in range(6)]
+
+
+def window_total(run, start, stop):
     """Raw counter total, resolved total and edge count of one counting window."""
-    low, high = 0.3 * vdd, 0.7 * vdd
     read_at = stop + 20 * CLOCK_PERIOD
-    bits = [measure.level_at(time, raw.vector(plot, f"v(q{i})"), [read_at], low, high)[0] for i in range(7)]
-    total = measure.signed(measure.word(bits), 7)
+    total = measure.signed(run.word(COUNT, read_at), 7)
 
     # Resolved total: CCO phase between the direction changes at the counter's input
-    up = raw.vector(plot, "v(up)")
-    rises = measure.crossings(time, up, vdd / 2, rising=True)
-    falls = measure.crossings(time, up, vdd / 2, rising=False)
-    changes = np.sort(np.concatenate([rises, falls]))
+    changes = np.sort(np.concatenate([run.edges("v(up)", rising=True), run.edges("v(up)", rising=False)]))
     changes = changes[(changes > start) & (changes < stop)]
     boundaries = np.concatenate([[start], changes, [stop]])
-    middle = 0.5 * (boundaries[:-1] + boundaries[1:])
-    direction = measure.level_at(time, up, middle, low, high)
-    signs = np.where(direction, 1.0, -1.0)
-    edges = measure.crossings(time, raw.vector(plot, "v(xro.clk)"), vdd / 2)
-    resolved = measure.resolved_total(edges, boundaries, signs)
+    upward = run.levels("v(up)", 0.5 * (boundaries[:-1] + boundaries[1:]))
+    resolved = measure.resolved_total(run.edges("v(xro.clk)"), boundaries, np.where(upward, 1.0, -1.0))
 
     # Edges as the counter should have counted them, after its synchronisers
-    flop_edges = measure.crossings(time, raw.vector(plot, "v(xro.xcounter.cclk)"), vdd / 2)
     counted = measure.signed_edge_count(
-        flop_edges, time, raw.vector(plot, "v(xro.xcounter.en_s)"), raw.vector(plot, "v(xro.xcounter.up_s)"),
-        low, high, start - 10 * CLOCK_PERIOD, read_at)
+        run.edges("v(xro.xcounter.cclk)"), run.time, run.wave("v(xro.xcounter.en_s)"),
+        run.wave("v(xro.xcounter.up_s)"), run.low, run.high, start - 10 * CLOCK_PERIOD, read_at)
     return total, resolved, counted
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    image = ROOT / "build/ola_sequencer_cosim.vvp"
-    if not image.exists():
-        raise SystemExit(f"{image} is missing: run make rtl first")
-
-    deck = write_deck(folder, header, netlist, vdd)
-    run_ngspice(deck, folder)
-    plot = raw.read_raw(folder / "top.raw")
-    time = raw.vector(plot, "time")
-    low, high = 0.3 * vdd, 0.7 * vdd
+def analyse(path):
+    """Figures of the top bench from its raw file."""
+    run = whole.Run(path)
 
     # Counting windows from the enable at the counter's input
-    enable = raw.vector(plot, "v(en)")
-    half_rise = measure.crossings(time, raw.vector(plot, "v(half)"), vdd / 2)
-    if half_rise.size != 1:
-        raise SystemExit(f"expected one search end, found {half_rise.size}")
-    en_rise = measure.crossings(time, enable, vdd / 2, rising=True)
-    en_fall = measure.crossings(time, enable, vdd / 2, rising=False)
-    en_rise = en_rise[en_rise > half_rise[0]]
-    en_fall = en_fall[en_fall > half_rise[0]]
+    search_end = run.only_edge("v(half)")
+    en_rise = run.edges("v(en)", rising=True)
+    en_fall = run.edges("v(en)", rising=False)
+    en_rise = en_rise[en_rise > search_end]
+    en_fall = en_fall[en_fall > search_end]
     if en_rise.size < 2 or en_fall.size < 2:
         raise SystemExit(f"expected two counting windows, found {en_rise.size} starts and {en_fall.size} ends")
     windows = list(zip(en_rise[:2], en_fall[:2]))
@@ -159,26 +138,26 @@ def main():
             raise SystemExit(f"counting window of {(stop - start) / CLOCK_PERIOD:.2f} clocks, not 256")
 
     # Search result and CCO frequency over the two frames before counting
-    bits = [measure.level_at(time, raw.vector(plot, f"v(idac{i})"), [windows[0][0]], low, high)[0] for i in range(6)]
-    code = measure.word(bits)
-    trim_error = int(measure.level_at(time, raw.vector(plot, "v(trim_error)"), [windows[0][0]], low, high)[0])
-    edges = measure.crossings(time, raw.vector(plot, "v(xro.clk)"), vdd / 2)
-    frequency = measure.mean_frequency(edges, windows[0][0] - 128 * CLOCK_PERIOD, windows[0][0])
+    first = windows[0][0]
+    code = run.word(CODE, first)
+    trim_error = int(run.levels("v(trim_error)", [first])[0])
+    frequency = measure.mean_frequency(run.edges("v(xro.clk)"), first - 128 * CLOCK_PERIOD, first)
 
     # Totals at the two phases
-    results = [window_total(plot, time, vdd, start, stop) for start, stop in windows]
-    (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = results
+    (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = [
+        window_total(run, start, stop) for start, stop in windows]
     sign_errors = int(total_a <= 0) + int(total_b >= 0)
     count_errors = max(abs(total_a - counted_a), abs(total_b - counted_b))
 
     # Readout power while counting
-    supply = raw.vector(plot, "v(vdda)") * -raw.vector(plot, "i(vdda)")
+    supply = run.wave("v(vdda)") * -run.wave("i(vdda)")
     energy = 0.0
     span = 0.0
     for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        energy += float(np.sum(0.5 * (supply[inside][1:] + supply[inside][:-1]) * np.diff(time[inside])))
-        span += time[inside][-1] - time[inside][0]
+        inside = (run.time >= start) & (run.time <= stop)
+        time = run.time[inside]
+        energy += float(np.sum(0.5 * (supply[inside][1:] + supply[inside][:-1]) * np.diff(time)))
+        span += time[-1] - time[0]
     power = energy / span
 
     print(f"search_code = {code}")
@@ -196,6 +175,20 @@ def main():
     print(f"counted_67 = {counted_b}")
     print(f"count_errors = {count_errors}")
     print(f"readout_power_mw = {power * 1e3:.5f}")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    image = ROOT / "build/ola_sequencer_cosim.vvp"
+    if not image.exists():
+        raise SystemExit(f"{image} is missing: run make rtl first")
+
+    deck = write_deck(folder, header, netlist, vdd)
+    run_ngspice(deck, folder)
+    analyse(folder / "top.raw")
 
 
 if __name__ == "__main__":
