@@ -11,8 +11,8 @@ Isink ctrl 0 dc {current} ac 1 pwl(0 0 1u {current})
 Cctrl ctrl 0 70f
 
 * oscillator into the counter clock buffer
-Vcco vdd supply 0
-Xdut supply 0 ctrl clk ola_cco
+Vcco vdd cco_vdd 0
+Xdut cco_vdd 0 ctrl clk ola_cco
 Cwire clk 0 10f
 Xclkbuf clk 0 0 vlogic vlogic clkbuf sky130_fd_sc_hd__clkbuf_4
 Cclkbuf clkbuf 0 25f

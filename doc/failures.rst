@@ -32,3 +32,63 @@ Control-section arithmetic in the decks
 ---------------------------------------
 In an ngspice .control section, ``>`` in a ``let`` is read as an output redirect, and braces are
 not evaluated in ``tran`` arguments. The decks use ``gt``, ``floor`` and plain numbers there.
+
+Input-side Miller capacitance set the lag
+-----------------------------------------
+A plain pair with a mirror load into the CCO's control node gave 0.91 degrees of lag at tt
+before the IDAC was added, because the control node's gain of about 4 multiplies the inn
+side's gate-drain capacitance. lvt cascodes on both pair drains removed it.
+
+Cascode bias left the mirror-side cascode in triode when hot
+-------------------------------------------------------------
+With an lvt level shifter the pair's drain-source voltage grew with temperature and left the
+mirror-side cascode at 0.08 V at ss_hot. A regular-Vt shifter holds the pair near 0.2 V.
+
+First-cut gm too low
+--------------------
+The first gm stage gave 0.72 mS, because the tail lost current at its low drain voltage and the
+pair's output conductance drained signal into a small cascode. A tail of 16 units at L = 2, a
+20 um cascode and a pair W/L above 200 gave 0.81 mS.
+
+ETF amplitude low by 10%
+------------------------
+A 2 kOhm heater loaded the buffer's pull-up of about 1 kOhm, and the amplitude, which assumes a
+full swing, came out 10% low. The heater is now a light 1 MOhm load.
+
+Supply that stepped instead of ramping
+--------------------------------------
+A source with both a DC value and a PWL starts the transient from the DC operating point, so
+the supply stepped. Ramped sources now carry only the PWL.
+
+Ring oscillator at 2 GHz
+------------------------
+Near-minimum inverters with nothing but their own nodes ran the ring at about 2 GHz. Each stage
+now has a MIM capacitor, and each starving device carries half the control current.
+
+CCO spread over corners from standard-Vt inverters
+--------------------------------------------------
+With minimum standard-Vt inverters the frequency followed their thresholds, and the current for
+150 MHz ran from 10.3 uA (ff_hot) to 25.7 uA (ss_cold). lvt inverters that are strong against
+the starved current bring the spread to about 3%. The mirror length of 0.42 um balances the slow
+and fast corners, which L = 0.35 and L = 0.5 tipped in opposite directions.
+
+Slow control-node pole
+----------------------
+1:1 mirrors from a 6/0.5 um diode gave a 1.04 ns pole on ctrl. A wider diode with 1:2 starving
+mirrors and a 1:4 bias leg gives 0.70 ns at tt.
+
+Systematic IDAC DNL at the MSB carry
+------------------------------------
+With equal minimum switches the MSB group's tail sat lower and its units lost current through
+their output resistance, for -0.18 LSB at 31 to 32. Switch width now follows group current.
+
+IDAC unit mismatch
+------------------
+Units of 0.5/4 um ran near gm/Id of 15, with a unit sigma of 3 to 4% and up to 0.49 LSB of DNL at
+the MSB in four samples. Units of 0.6/8 um give 1.4 to 1.8%.
+
+Control-node headroom at ff_hot
+-------------------------------
+The wide lvt control diode that keeps the control-node pole short sits only about 0.24 V below
+vdd at ff_hot. The gm stage's output mirror then leaves saturation, its gm falls to 0.52 mS and
+it sinks about 11 uA at zero input, so the search ends at code 2 there. This is still open.
