@@ -153,15 +153,18 @@ Blocks
        offset sigma 2.92 mV over the 12-sample run at tt (gm bench), 2.47 mV over a 200-sample run
        outside sign-off
    * - ola_cco
-     - pfet_01v8_lvt control diode mirrored into three current-starved stages with MIM load
-       capacitors, two-inverter output buffer
+     - pfet_01v8_lvt control diode of 14.4/0.42 um mirrored 1:2 into three current-starved
+       stages of lvt inverters with MIM load capacitors, two-inverter output buffer
      - 150 MHz at 15.4 uA, 8.5 MHz/uA, 300 MHz at 33.3 uA, 77 uW at 150 MHz, ctrl at 1.34 V,
-       ctrl pole 0.30 degrees at 1.17 MHz (cco bench, tt)
+       ctrl pole 0.30 degrees at 1.17 MHz (cco bench, tt); 150 MHz at 15.3 to 16.2 uA over the
+       five corners
    * - ola_idac
-     - 63 unit nfet_01v8 sources of 0.5/4 um in binary groups, 8 fixed units, a half-LSB cell,
-       each group steered between ctrl and a dump at vdd by an NMOS pair with its own drivers
-     - fixed part 5.01 uA, LSB 0.626 uA, full scale 44.5 uA, half cell 0.28 uA, worst DNL
-       0.04 LSB (idac bench, ss_hot)
+     - 63 unit nfet_01v8 sources of 0.6/8 um in binary groups, 8 fixed units, a half-LSB cell of
+       two units in series, 4 dummies; each group steered between ctrl and a dump at vdd by an
+       NMOS pair, sized with the group's current, with its own drivers
+     - fixed part 5.01 uA, LSB 0.626 uA, full scale 44.5 uA, half cell 0.30 uA at tt with a
+       2.5 uA reference; worst DNL 0.014 LSB over the five corners; unit sigma 1.4 to 1.8% over
+       4 samples at tt (idac bench)
    * - ola_counter
      - seven dfrtp toggle flops with a two-level carry look-ahead, two-flop synchronisers on up
        and en, saturation at 64, dfxtp MSB latch
@@ -191,37 +194,37 @@ gate them, and resolves both totals to fractions of a CCO cycle.
      - Readout power
    * - tt
      - 28
-     - +0.47%
-     - 57, −43
-     - 54.23, −43.92
-     - 0.361 mW
+     - −0.69%
+     - 55, −45
+     - 54.19, −43.90
+     - 0.359 mW
    * - ss_cold
      - 38
-     - −0.88%
-     - 47, −38
-     - 48.48, −38.98
+     - −0.96%
+     - 48, −40
+     - 48.50, −39.00
      - 0.249 mW
    * - ss_hot
      - 25
-     - +1.27%
-     - 44, −32
-     - 40.71, −32.84
-     - 0.320 mW
+     - +0.85%
+     - 38, −34
+     - 40.70, −32.83
+     - 0.319 mW
    * - ff_cold
      - 26
-     - +2.61%
-     - 59, −47
-     - 60.26, −49.13
-     - 0.464 mW
+     - +0.68%
+     - 56, −52
+     - 60.19, −49.07
+     - 0.460 mW
    * - ff_hot
      - 2
-     - +0.93%
+     - +0.54%
      - 29, −23
-     - 28.02, −22.72
-     - 0.597 mW
+     - 27.95, −22.64
+     - 0.594 mW
 
-Over 12 mismatch samples at tt the search leaves the CCO within −2.92% and +1.20% of 150 MHz
-(search bench, 1 mV ETF).
+Over 12 mismatch samples at tt the search leaves the CCO within −1.76% and +1.17% of 150 MHz
+(search bench, 1 mV ETF). All figures in this section come from the CI run of commit 583f32b.
 
 Limitations
 -----------
@@ -229,7 +232,7 @@ Limitations
 At ff_hot the control diode sits only about 0.24 V below vdd, so the gm stage's output mirror
 leaves saturation. Its gm falls to 0.52 mS and it sinks about 11 uA at zero input, which is why
 the search ends at code 2 there. A part whose offset adds to this can reach code 0 and raise
-trim_error. At ff_cold the total at 22.5 degrees reaches 59 counts, close to the counter's
+trim_error. At ff_cold the resolved total at 22.5 degrees reaches 60 counts, close to the counter's
 limit of 63. The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and a
 sub-cycle capture of the CCO's phase is still to come.
 

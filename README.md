@@ -21,8 +21,8 @@ code and runs the conversion.
 ## Results
 
 Every figure comes from schematic simulation (junction areas and estimated wire loads, no
-drawn layout yet) in the sign-off run `signoff run signoff/readout.toml` of the commit that
-added this table. The whole circuit runs on transistors with the sequencer in d_cosim at every
+drawn layout yet) in the CI run of commit 583f32b (`.ci/run` in a fresh clone with an empty HOME, whose
+`signoff run signoff/readout.toml` ended in SIGNOFF OPEN). The circuits are unchanged since. The whole circuit runs on transistors with the sequencer in d_cosim at every
 corner: tt (1.8 V, 27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V,
 −10 C) and ff_hot (1.98 V, 125 C).
 
@@ -31,13 +31,13 @@ corner: tt (1.8 V, 27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_
 | phase_detect_signs | 0 wrong signs | 0 at every corner | top |
 | phase_detect_difference | at least 6 counts | 52 (ff_hot) | top |
 | function_typical | at least 6 counts | 100 (tt) | top |
-| cco_trim | within 5% of 150 MHz | +2.61% (ff_cold) | top |
-| cco_trim_mismatch | within 5%, 12 samples | −2.92% to +1.20% (tt) | search |
+| cco_trim | within 5% of 150 MHz | −0.96% (ss_cold) | top |
+| cco_trim_mismatch | within 5%, 12 samples | −1.76% to +1.17% (tt) | search |
 | lag | at most 1.0 degree | 0.909 degrees (ss_hot) | lag |
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.777 degrees (ff_hot); spread 0.132 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 (ff_hot) | bias_loop |
-| power | at most 0.6 mW at tt | 0.361 mW (tt) | top |
+| power | at most 0.6 mW at tt | 0.359 mW (tt) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner | top |
 | counter_speed (own row) | 0 counts at 400 MHz | 0 at every corner | counter |
@@ -49,11 +49,11 @@ The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, afte
 
 | Corner | Search code | CCO from 150 MHz | Total at 22.5 degrees | Total at 67.5 degrees | Difference | Power |
 |---|---|---|---|---|---|---|
-| tt | 28 | +0.47% | 57 | −43 | 100 | 0.361 mW |
-| ss_cold | 38 | −0.88% | 47 | −38 | 85 | 0.249 mW |
-| ss_hot | 25 | +1.27% | 44 | −32 | 76 | 0.320 mW |
-| ff_cold | 26 | +2.61% | 59 | −47 | 106 | 0.464 mW |
-| ff_hot | 2 | +0.93% | 29 | −23 | 52 | 0.597 mW |
+| tt | 28 | −0.69% | 55 | −45 | 100 | 0.359 mW |
+| ss_cold | 38 | −0.96% | 48 | −40 | 88 | 0.249 mW |
+| ss_hot | 25 | +0.85% | 38 | −34 | 72 | 0.319 mW |
+| ff_cold | 26 | +0.68% | 56 | −52 | 108 | 0.460 mW |
+| ff_hot | 2 | +0.54% | 29 | −23 | 52 | 0.594 mW |
 
 Every raw counter total equals the CCO edges counted in the waveform by the synchronised
 direction and enable. What is not built or not met stands in signoff/pending, which the sign-off
@@ -103,8 +103,8 @@ above and from `signoff sim` runs of the same commit:
 
 | Bench | CPU time |
 |---|---|
-| top, tt | 1656 s |
-| top, ss_hot | 1454 s |
+| top, tt | 1697 s |
+| top, ss_hot | 1478 s |
 | search, one mismatch sample | about 625 s |
 | counter | about 40 s |
 | lag | about 10 s |
@@ -112,5 +112,6 @@ above and from `signoff sim` runs of the same commit:
 | startup, bias_loop | about 2 s each |
 | sequencer_reset | about 1 s |
 
-The whole sign-off took 47 minutes of wall time on 8 cores (278 CPU-minutes), above the 30 minutes
-aimed at. The five top runs, about 30 minutes each, and the twelve search samples set it.
+The CI run of commit 583f32b took 45 minutes of wall time on 8 cores (279 CPU-minutes), above the
+30 minutes aimed at. The five top runs, 31 to 38 minutes of wall time each under that load, and
+the twelve search samples set it.
