@@ -56,8 +56,8 @@ The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, afte
 | ff_hot | 2 | +0.54% | 29 | −23 | 52 | 0.594 mW |
 
 Every raw counter total equals the CCO edges counted in the waveform by the synchronised
-direction and enable. What is not built or not met stands in signoff/pending, which the sign-off
-prints; the sign-off therefore ends in SIGNOFF OPEN, not PASS.
+direction and enable. What is not built or not met stands in signoff/pending, which CI prints before the sign-off; the
+sign-off therefore ends in SIGNOFF OPEN, not PASS.
 
 ## Running it
 
