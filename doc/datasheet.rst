@@ -223,6 +223,10 @@ gate them, and resolves both totals to fractions of a CCO cycle.
      - 27.95, −22.64
      - 0.594 mW
 
+With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 670 MHz, the
+counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
+(search_fast bench, tt, run outside CI at commit 014e4a9).
+
 Over 12 mismatch samples at tt the search leaves the CCO within −1.76% and +1.17% of 150 MHz
 (search bench, 1 mV ETF). All figures in this section come from the CI run of commit 583f32b.
 

@@ -73,7 +73,8 @@ First review
      - major
      - The counter saturates at 64 while sat is high; trim_error flags the end codes.
      - Sequencer RTL test with a fast and a slow CCO; counter bench at 400 MHz with saturation;
-       one search run on transistors with the CCO forced fast.
+       search_fast bench at tt (run outside CI), where 60 uA more on ctrl runs the first trial at
+       670 MHz: every step reads 64, the search ends at code 0 and raises trim_error.
    * - L4
      - A pfet_01v8 diode at ctrl leaves ctrl near 0.3 V at ss_cold, below the pair's common
        source.
