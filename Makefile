@@ -8,12 +8,16 @@ CORNER ?= tt
 
 all: rtl
 
-# Sequencer image for d_cosim
-rtl: build/ola_sequencer_cosim.vvp
+# Sequencer images for d_cosim
+rtl: build/ola_sequencer_cosim.vvp build/ola_search_cosim.vvp
 
 build/ola_sequencer_cosim.vvp: benches/ola_sequencer_cosim.sv rtl/ola_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/ola_sequencer_cosim.sv rtl/ola_sequencer.sv
+
+build/ola_search_cosim.vvp: benches/ola_search_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/ola_search_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
 
 # Python and RTL tests
 test: rtl

@@ -1,11 +1,37 @@
-Trim search of the whole readout, 1 mV ETF
+Trim search of the oscillator core, 1 mV ETF
+* The counter runs as its cycle-true model in d_cosim, clocked through its own kit clock
+* buffer. Its transistors set most of the run time, and the mismatch run is about the
+* oscillator core. The top bench runs the transistor counter at every corner.
+* With no transistor flops left, the run keeps ngspice's usual trtol of 7, which it lowers to 1
+* for d_cosim, and uses device bypass and a 300 ps step. Against a 5 ps step these read the
+* CCO about 0.7% slow, on the trials and the result alike.
+.option bypass=1
 .param etf_amp=1m
-.model ola_sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ola_sequencer_cosim.vvp"] delay=100p
+.model ola_search_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ola_search_cosim.vvp"] delay=100p
 .include $ROOT/benches/models.spice
 .include $ROOT/benches/etf.spice
 .include $ROOT/benches/sequencer_io.spice
-.include $ROOT/circuits/ola_readout.spice
-.include $ROOT/benches/whole.spice
+.include $ROOT/circuits/ola_core.spice
+.include $ROOT/benches/stimulus.spice
+
+* sequencer and counter model
+Xseq vddd 0 clk rst_n start mode pt4 pt3 pt2 pt1 pt0 cclk
++ drive idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
++ ola_search_io
+
+* heater buffer and bench ETF
+Xheat drive 0 0 vddh vddh heater sky130_fd_sc_hd__buf_8
+Xetf heater 0 etfp etfn etf amp={etf_amp} tk=300.15
+
+* oscillator core into the counter's clock buffer
+Xcore vdda 0 etfp etfn idac5 idac4 idac3 idac2 idac1 idac0 half cco ola_core
+Xclkbuf cco 0 0 vdda vdda cclk sky130_fd_sc_hd__clkbuf_4
+Cw_cco cco 0 10f
+Cw_cclk cclk 0 10f
+
+* status loads
+Cterr trim_error 0 5f
+Cbusy busy 0 5f
 
 * trim-only conversion
 Vmode mode 0 0
@@ -17,8 +43,9 @@ Vpt0 pt0 0 0
 
 .control
 set num_threads=1
-save v(xro.clk) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
-tran 100p 7.3u
+set xtrtol=7
+save v(cco) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
+tran 300p 7.3u
 write search.raw
 .endc
 .end

@@ -4,11 +4,13 @@ Trim search with the CCO forced fast, 1 mV ETF
 .include $ROOT/benches/models.spice
 .include $ROOT/benches/etf.spice
 .include $ROOT/benches/sequencer_io.spice
+.include $ROOT/circuits/ola_core.spice
 .include $ROOT/circuits/ola_readout.spice
+.include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/whole.spice
 
 * Pull 60 uA more from ctrl, so the CCO runs above 300 MHz even at code 0
-Ifast xro.ctrl 0 dc 0 pwl(0 0 1u 60u)
+Ifast xro.xcore.ctrl 0 dc 0 pwl(0 0 1u 60u)
 
 * trim-only conversion
 Vmode mode 0 0

@@ -21,7 +21,7 @@ def main():
     stop = start + 64 * CLOCK_PERIOD
     if stop > run.time[-1]:
         raise SystemExit("the run ends before the frame after the search")
-    frequency = measure.mean_frequency(run.edges("v(xro.clk)"), start, stop)
+    frequency = measure.mean_frequency(run.edges("v(cco)"), start, stop)
 
     print(f"cco_mhz = {frequency / 1e6:.4f}")
     print(f"cco_error_pct = {100.0 * (frequency / TARGET_HZ - 1.0):.4f}")

@@ -27,7 +27,7 @@ SAVED = [
     "v(vdda)", "i(vdda)", "v(xro.clk)", "v(xro.xcounter.cclk)", "v(xro.xcounter.en_s)",
     "v(xro.xcounter.up_s)", "v(up)", "v(en)", "v(half)", "v(trim_error)",
     "v(idac5)", "v(idac4)", "v(idac3)", "v(idac2)", "v(idac1)", "v(idac0)",
-    "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(xro.ctrl)",
+    "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(xro.xcore.ctrl)",
 ]
 
 
@@ -51,6 +51,9 @@ def phase_source(bit, first, second, vdd):
 
 
 def write_deck(folder, header, netlist, vdd):
+    # The run keeps ngspice's usual trtol of 7, which it lowers to 1 for d_cosim, with device
+    # bypass. The 100 ps step keeps the counter's flops resolved at each CCO edge; a 300 ps step
+    # let them jump between states.
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
     (folder / "bench_cells.spice").write_text(kit_subcircuits(BENCH_CELLS, defined))
     lines = [
@@ -64,14 +67,18 @@ def write_deck(folder, header, netlist, vdd):
         f".include {ROOT / 'benches/models.spice'}",
         f".include {ROOT / 'benches/etf.spice'}",
         f".include {ROOT / 'benches/sequencer_io.spice'}",
+        f".include {ROOT / 'circuits/ola_core.spice'}",
         f".include {ROOT / 'circuits/ola_readout.spice'}",
+        f".include {ROOT / 'benches/stimulus.spice'}",
         f".include {ROOT / 'benches/whole.spice'}",
         f"Vmode mode 0 pwl(0 0 1u {vdd})",
+        ".option bypass=1",
     ]
     lines += [phase_source(bit, *PHASE_CODES, vdd) for bit in range(5)]
     lines += [
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "save " + " ".join(SAVED),
         f"tran 100p {STOP_TIME:.9g}",
         "write top.raw",

@@ -108,7 +108,9 @@ First review
      - CI exceeded 30 minutes by the plan's own figures.
      - major
      - Search steps of 40 clocks, a one-frame mismatch measurement, a shorter top run; the rate
-       of ngspice measured.
+       of ngspice measured. The first CI run on two cores still timed out, so the benches now
+       run with trtol 7, KLU, device bypass and a 300 ps step, and the search bench runs the
+       counter as its cycle-true model.
      - CPU time of each bench and the CI wall time, recorded in the README.
    * - B5
      - The noise estimate was low by 1.64.

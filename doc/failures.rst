@@ -92,3 +92,27 @@ Control-node headroom at ff_hot
 The wide lvt control diode that keeps the control-node pole short sits only about 0.24 V below
 vdd at ff_hot. The gm stage's output mirror then leaves saturation, its gm falls to 0.52 mS and
 it sinks about 11 uA at zero input, so the search ends at code 2 there. This is still open.
+
+Sign-off too slow for two cores
+-------------------------------
+The whole sign-off took 279 CPU-minutes. That fit 45 minutes on eight cores but not the two
+hours that CI allows on two, and CI stopped it. ngspice spent the time in the kit's counter
+cells. With d_cosim in a circuit, ngspice lowers trtol from 7 to 1, and the counter's 556
+transistors switching at the CCO's rate then held the step near 30 ps. Every bench now uses the
+KLU solver. The top bench keeps trtol at 7 (`set xtrtol=7`) with device bypass and a 100 ps
+step, and the search bench runs the counter as its cycle-true model in d_cosim, with trtol 7,
+device bypass and a 300 ps step. Against a 5 ps step, the 300 ps step reads the CCO alone about
+0.7% slow.
+
+Counter flops jumping states at a 300 ps step
+---------------------------------------------
+With trtol 7 and a 300 ps step in the top bench, single steps spanned a whole CCO clock edge,
+and the counter's flops settled in wrong states, so 7 of about 1100 edges counted wrongly at tt
+(count_errors 33). The top bench now keeps a 100 ps step, at which the counter counted exactly.
+
+Ring start under Gear integration
+---------------------------------
+The three-stage ring starts from its balanced state only by numerical noise in the simulator.
+With Gear integration it started 1.3 us later than with the trapezoidal rule, and in the search
+bench at tt it did not start within 7.3 us, so the search ran on a silent CCO. The benches keep
+the trapezoidal rule.
