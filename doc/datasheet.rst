@@ -14,7 +14,10 @@ sequencer.
 
 Every figure below comes from schematic simulation in ngspice with the sky130A models, junction
 areas on every device and 10 fF of estimated wire capacitance on every net between blocks. No
-block is drawn yet. Each figure names the bench and corner that made it.
+block is drawn yet. Each figure names the bench and corner that made it. The top bench runs the
+counter on transistors with a 100 ps step. The search bench, which runs the mismatch samples,
+runs the counter as its cycle-true model with a 300 ps step, which reads the CCO about 0.7% slow
+against a 5 ps step.
 
 Operation
 ---------
@@ -193,42 +196,43 @@ gate them, and resolves both totals to fractions of a CCO cycle.
      - Resolved totals
      - Readout power
    * - tt
-     - 28
-     - −0.69%
-     - 55, −45
-     - 54.19, −43.90
-     - 0.359 mW
+     - 29
+     - +2.88%
+     - 55, −42
+     - 55.25, −42.82
+     - 0.364 mW
    * - ss_cold
-     - 38
-     - −0.96%
-     - 48, −40
-     - 48.50, −39.00
-     - 0.249 mW
+     - 39
+     - +1.73%
+     - 51, −39
+     - 49.05, −38.11
+     - 0.252 mW
    * - ss_hot
      - 25
-     - +0.85%
-     - 38, −34
-     - 40.70, −32.83
+     - +1.05%
+     - 39, −33
+     - 41.27, −32.37
      - 0.319 mW
    * - ff_cold
      - 26
-     - +0.68%
-     - 56, −52
-     - 60.19, −49.07
-     - 0.460 mW
+     - +0.76%
+     - 57, −47
+     - 60.86, −47.73
+     - 0.464 mW
    * - ff_hot
      - 2
-     - +0.54%
-     - 29, −23
-     - 27.95, −22.64
-     - 0.594 mW
+     - +0.81%
+     - 30, −24
+     - 28.09, −22.21
+     - 0.605 mW
 
 With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 670 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
-(search_fast bench, tt, run outside CI at commit 014e4a9).
+(search_fast bench, tt, run outside CI at commit 346a053, with the transistor counter).
 
-Over 12 mismatch samples at tt the search leaves the CCO within −1.76% and +1.17% of 150 MHz
-(search bench, 1 mV ETF). All figures in this section come from the CI run of commit 583f32b.
+Over 12 mismatch samples at tt the search leaves the CCO within −2.62% and +0.14% of 150 MHz
+(search bench, 1 mV ETF, counter model). All other figures in this section come from the run of
+`.ci/run` on commit 346a053 held to two cores.
 
 Limitations
 -----------
@@ -236,8 +240,9 @@ Limitations
 At ff_hot the control diode sits only about 0.24 V below vdd, so the gm stage's output mirror
 leaves saturation. Its gm falls to 0.52 mS and it sinks about 11 uA at zero input, which is why
 the search ends at code 2 there. A part whose offset adds to this can reach code 0 and raise
-trim_error. At ff_cold the resolved total at 22.5 degrees reaches 60 counts, close to the counter's
-limit of 63. The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and a
+trim_error. At ff_hot the readout draws 0.605 mW, above the 0.6 mW that the specification sets at
+tt. At ff_cold the resolved total at 22.5 degrees reaches 61 counts, close to the counter's limit
+of 63. The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and a
 sub-cycle capture of the CCO's phase is still to come.
 
 Bench ETF

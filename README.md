@@ -21,27 +21,29 @@ code and runs the conversion.
 ## Results
 
 Every figure comes from schematic simulation (junction areas and estimated wire loads, no
-drawn layout yet) in the CI run of commit 583f32b (`.ci/run` in a fresh clone with an empty HOME, whose
-`signoff run signoff/readout.toml` ended in SIGNOFF OPEN). The circuits are unchanged since. The whole circuit runs on transistors with the sequencer in d_cosim at every
-corner: tt (1.8 V, 27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V,
-−10 C) and ff_hot (1.98 V, 125 C).
+drawn layout yet) in the run of `.ci/run` on commit 346a053 in a fresh clone with an empty HOME,
+held to two cores with taskset, whose `signoff run signoff/readout.toml` ended in SIGNOFF OPEN.
+The whole circuit runs on transistors with the sequencer in d_cosim at every corner: tt (1.8 V,
+27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot
+(1.98 V, 125 C). The search bench, which runs the twelve mismatch samples, runs the counter as
+its cycle-true model in d_cosim; the top bench runs it on transistors.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
 | phase_detect_signs | 0 wrong signs | 0 at every corner | top |
-| phase_detect_difference | at least 6 counts | 52 (ff_hot) | top |
-| function_typical | at least 6 counts | 100 (tt) | top |
-| cco_trim | within 5% of 150 MHz | −0.96% (ss_cold) | top |
-| cco_trim_mismatch | within 5%, 12 samples | −1.76% to +1.17% (tt) | search |
+| phase_detect_difference | at least 6 counts | 54 (ff_hot) | top |
+| function_typical | at least 6 counts | 97 (tt) | top |
+| cco_trim | within 5% of 150 MHz | +2.88% (tt) | top |
+| cco_trim_mismatch | within 5%, 12 samples | −2.62% to +0.14% (tt) | search |
 | lag | at most 1.0 degree | 0.909 degrees (ss_hot) | lag |
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.777 degrees (ff_hot); spread 0.132 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 (ff_hot) | bias_loop |
-| power | at most 0.6 mW at tt | 0.359 mW (tt) | top |
+| power | at most 0.6 mW at tt | 0.364 mW (tt) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner | top |
 | counter_speed (own row) | 0 counts at 400 MHz | 0 at every corner | counter |
-| etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.998 mV | etf |
+| etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV (ss_cold) | etf |
 | zoom_error, model_agreement, noise | | not built: the model | |
 | sequencer_failures, sequencer_checks, sequencer slack and route | | not built: the model bench and the flow | |
 
@@ -49,11 +51,11 @@ The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, afte
 
 | Corner | Search code | CCO from 150 MHz | Total at 22.5 degrees | Total at 67.5 degrees | Difference | Power |
 |---|---|---|---|---|---|---|
-| tt | 28 | −0.69% | 55 | −45 | 100 | 0.359 mW |
-| ss_cold | 38 | −0.96% | 48 | −40 | 88 | 0.249 mW |
-| ss_hot | 25 | +0.85% | 38 | −34 | 72 | 0.319 mW |
-| ff_cold | 26 | +0.68% | 56 | −52 | 108 | 0.460 mW |
-| ff_hot | 2 | +0.54% | 29 | −23 | 52 | 0.594 mW |
+| tt | 29 | +2.88% | 55 | −42 | 97 | 0.364 mW |
+| ss_cold | 39 | +1.73% | 51 | −39 | 90 | 0.252 mW |
+| ss_hot | 25 | +1.05% | 39 | −33 | 72 | 0.319 mW |
+| ff_cold | 26 | +0.76% | 57 | −47 | 104 | 0.464 mW |
+| ff_hot | 2 | +0.81% | 30 | −24 | 54 | 0.605 mW |
 
 Every raw counter total equals the CCO edges counted in the waveform by the synchronised
 direction and enable. What is not built or not met stands in signoff/pending, which CI prints before the sign-off; the
@@ -98,20 +100,23 @@ The project needs these tools, which it does not contain:
 
 ## Run times
 
-CPU time of each bench at tt on this machine (one ngspice thread each), from the sign-off run
-above and from `signoff sim` runs of the same commit:
+CPU time of each bench on this machine (one ngspice thread each), from the two-core run above
+for top and search, and from `signoff sim` runs of the same commit at tt for the others:
 
 | Bench | CPU time |
 |---|---|
-| top, tt | 1697 s |
-| top, ss_hot | 1478 s |
-| search, one mismatch sample | about 625 s |
-| counter | about 40 s |
-| lag | about 10 s |
-| etf | about 9 s |
-| startup, bias_loop | about 2 s each |
+| top, tt | 1302 s |
+| top, ss_hot | 1349 s |
+| top, other corners | 1296 s (ss_cold) to 1541 s (ff_cold) |
+| search, one mismatch sample | about 100 s |
+| counter | about 58 s |
+| lag | about 9 s |
+| etf | about 5 s |
+| startup, bias_loop | about 1.5 s each |
 | sequencer_reset | about 1 s |
 
-The CI run of commit 583f32b took 45 minutes of wall time on 8 cores (279 CPU-minutes), above the
-30 minutes aimed at. The five top runs, 31 to 38 minutes of wall time each under that load, and
-the twelve search samples set it.
+`.ci/run` took 71 minutes of wall time on two cores (4249 s, of which `signoff run` took
+4180 s), above the 30 minutes aimed at. The five top runs set it. The benches run ngspice with
+the KLU solver. The top bench keeps trtol at 7 with device bypass and a 100 ps step, because
+ngspice lowers trtol to 1 when d_cosim is in the circuit and the counter's transistors then hold
+the step near 30 ps.
