@@ -15,9 +15,9 @@ build/ola_sequencer_cosim.vvp: benches/ola_sequencer_cosim.sv rtl/ola_sequencer.
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/ola_sequencer_cosim.sv rtl/ola_sequencer.sv
 
-build/ola_search_cosim.vvp: benches/ola_search_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
+build/ola_search_cosim.vvp: benches/ola_search_cosim.sv benches/ola_sequencer_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ benches/ola_search_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
+	iverilog -g2012 -s ola_search_cosim -o $@ $^
 
 # Python and RTL tests
 test: rtl

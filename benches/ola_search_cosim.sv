@@ -7,35 +7,26 @@ module ola_search_cosim (
     output logic [9:0] dout
 );
 
-    logic up, en, sat, cnt_rst_n, strobe, msb;
+    logic        msb;
+    logic [14:0] sequencer_out;
 
-    ola_sequencer sequencer (
-        .clk        (din[9]),
-        .rst_n      (din[8]),
-        .start      (din[7]),
-        .mode       (din[6]),
-        .phase_test (din[5:1]),
-        .msb        (msb),
-        .drive      (dout[9]),
-        .up         (up),
-        .en         (en),
-        .sat        (sat),
-        .cnt_rst_n  (cnt_rst_n),
-        .strobe     (strobe),
-        .idac       (dout[8:3]),
-        .half       (dout[2]),
-        .trim_error (dout[1]),
-        .busy       (dout[0])
+    // sequencer with the counter's MSB in place of the bridged one
+    ola_sequencer_cosim sequencer (
+        .din  ({din[9:1], msb}),
+        .dout (sequencer_out)
     );
+
+    // drive, idac[5:0], half, trim_error and busy go out; the counter's controls stay inside
+    assign dout = {sequencer_out[14], sequencer_out[8:0]};
 
     // counter clocked by the CCO through its clock buffer
     ola_counter_model counter (
         .clk    (din[0]),
-        .up     (up),
-        .en     (en),
-        .sat    (sat),
-        .rst_n  (cnt_rst_n),
-        .strobe (strobe),
+        .up     (sequencer_out[13]),
+        .en     (sequencer_out[12]),
+        .sat    (sequencer_out[11]),
+        .rst_n  (sequencer_out[10]),
+        .strobe (sequencer_out[9]),
         .count  (),
         .msb    (msb)
     );
