@@ -116,3 +116,10 @@ The three-stage ring starts from its balanced state only by numerical noise in t
 With Gear integration it started 1.3 us later than with the trapezoidal rule, and in the search
 bench at tt it did not start within 7.3 us, so the search ran on a silent CCO. The benches keep
 the trapezoidal rule.
+
+Start-up figure moved by device bypass
+--------------------------------------
+With device bypass set for every bench, the startup bench read 0 us at tt instead of 0.415 us,
+because bypass skipped the slow start-up transient of the reference. Bypass is now set only in
+the top and search decks, whose figures come after the reference has settled, and the startup
+bench again reads 0.415 us at tt.
