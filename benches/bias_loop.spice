@@ -11,19 +11,37 @@ xreturn vdd 0 return_gm return_idac ola_bias
 Iforward 0 xforward.nbias dc 0 ac 1
 Ireturn 0 xreturn.pbias dc 0 ac 1
 
-* Load both copies as in the readout
-Cforward_gm forward_gm 0 10f
-Cforward_idac forward_idac 0 10f
+* Wire each copy to a gm stage and an IDAC at code 32 as in the readout
+* A source 0.5 V below the supply stands in for the CCO's diode on ctrl.
 Vforward_gm forward_gm forward_gm_ref 0
 Vforward_idac forward_idac forward_idac_ref 0
-Xforward_gm forward_gm_ref forward_gm_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xforward_idac forward_idac_ref forward_idac_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Creturn_gm return_gm 0 10f
-Creturn_idac return_idac 0 10f
+Xforward_gm vdd 0 forward_inp forward_inn forward_ctrl forward_gm_ref ola_gm
+Xforward_idac vdd 0 forward_idac_ref vdd 0 0 0 0 0 0 forward_ctrl ola_idac
+Vforward_ctrl vdd forward_ctrl 0.5
 Vreturn_gm return_gm return_gm_ref 0
 Vreturn_idac return_idac return_idac_ref 0
-Xreturn_gm return_gm_ref return_gm_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xreturn_idac return_idac_ref return_idac_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreturn_gm vdd 0 return_inp return_inn return_ctrl return_gm_ref ola_gm
+Xreturn_idac vdd 0 return_idac_ref vdd 0 0 0 0 0 0 return_ctrl ola_idac
+Vreturn_ctrl vdd return_ctrl 0.5
+
+* Bias the gm inputs at 0.9 V common mode
+Vcommon common 0 0.9
+Rforward_inp common forward_inp 10k
+Rforward_inn common forward_inn 10k
+Rreturn_inp common return_inp 10k
+Rreturn_inn common return_inn 10k
+
+* Add the estimated wire loads
+Cforward_gm forward_gm 0 10f
+Cforward_idac forward_idac 0 10f
+Cforward_inp forward_inp 0 10f
+Cforward_inn forward_inn 0 10f
+Cforward_ctrl forward_ctrl 0 10f
+Creturn_gm return_gm 0 10f
+Creturn_idac return_idac 0 10f
+Creturn_inp return_inp 0 10f
+Creturn_inn return_inn 0 10f
+Creturn_ctrl return_ctrl 0 10f
 
 .control
 set num_threads=1
@@ -37,7 +55,7 @@ let op_return_idac_ua = i(vreturn_idac) * 1e6
 let op_sense_v = v(xforward.sense)
 let op_nbias_v = v(xforward.nbias)
 let op_pbias_v = v(xforward.pbias)
-let op_startup_ua = @m.xforward.xs1d.msky130_fd_pr__pfet_01v8[id] * 1e6
+let op_startup_ua = @m.xforward.xs1j.msky130_fd_pr__pfet_01v8[id] * 1e6
 let r_kohm = v(xforward.src) / @r.xforward.xr.x0.rbody[i] / 1000
 echo "op_ib_gm_ua = $&op_ib_gm_ua"
 echo "op_ib_idac_ua = $&op_ib_idac_ua"

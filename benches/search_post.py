@@ -6,27 +6,21 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from ola import measure, whole  # noqa: E402
-
-CLOCK_PERIOD = 1.0 / 75e6
-TARGET_HZ = 150e6
-CODE = [f"v(idac{i})" for i in range(6)]
+from ola import bench, whole  # noqa: E402
 
 
 def main():
-    run = whole.Run(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "search.raw")
+    with bench.stopping():
+        run = whole.Run(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "search.raw")
 
-    # Frame boundary: the half-LSB cell comes on 16 clocks before it
-    start = run.only_edge("v(half)") + 16 * CLOCK_PERIOD
-    stop = start + 64 * CLOCK_PERIOD
-    if stop > run.time[-1]:
-        raise SystemExit("the run ends before the frame after the search")
-    frequency = measure.mean_frequency(run.edges("v(cco)"), start, stop)
+        # Frame after the search, and the search result at its end
+        start, stop = bench.search_frame(run)
+        trim = bench.trim_state(run, stop, start, stop, "v(cco)")
 
-    print(f"cco_mhz = {frequency / 1e6:.4f}")
-    print(f"cco_error_pct = {100.0 * (frequency / TARGET_HZ - 1.0):.4f}")
-    print(f"code = {run.word(CODE, stop)}")
-    print(f"trim_error = {int(run.levels('v(trim_error)', [stop])[0])}")
+    print(f"cco_mhz = {trim.frequency / 1e6:.4f}")
+    print(f"cco_error_pct = {bench.error_pct(trim.frequency):.4f}")
+    print(f"code = {trim.code}")
+    print(f"trim_error = {trim.trim_error}")
 
 
 if __name__ == "__main__":

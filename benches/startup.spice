@@ -3,14 +3,33 @@
 * Ramp the supply
 Vdd vdd 0 pwl(0 0 5u {vdd})
 
-* Load the reference as in the readout
+* Wire the reference to the gm stage and the IDAC as in the readout
+* The loads have a supply of their own on the same ramp, so that power_uw stays the reference's own.
+Vloads vdd_loads 0 pwl(0 0 5u {vdd})
 xbias vdd 0 ib_gm ib_idac ola_bias
-Cgm ib_gm 0 10f
-Cidac ib_idac 0 10f
 Vgm ib_gm gm_ref 0
 Vidac ib_idac idac_ref 0
-Xgm_diode gm_ref gm_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xidac_diode idac_ref idac_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgm vdd_loads 0 inp inn ctrl gm_ref ola_gm
+
+* Set the IDAC to code 32
+Xidac vdd_loads 0 idac_ref vdd_loads 0 0 0 0 0 0 ctrl ola_idac
+
+* Hold ctrl below the supply
+* The CCO's diode puts ctrl 0.35 to 0.65 V below the supply over the corners. A source 0.5 V below it
+* stands in for the CCO, to avoid simulating the ring for 30 us.
+Bctrl ctrl 0 v=max(v(vdd_loads) - 0.5, 0)
+
+* Bias the gm inputs at 0.9 V common mode
+Vcommon common 0 pwl(0 0 5u 0.9)
+Rinp common inp 10k
+Rinn common inn 10k
+
+* Add the estimated wire loads
+Cw_ibgm ib_gm 0 10f
+Cw_ibidac ib_idac 0 10f
+Cw_inp inp 0 10f
+Cw_inn inn 0 10f
+Cw_ctrl ctrl 0 10f
 
 .control
 set num_threads=1

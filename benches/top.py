@@ -7,20 +7,16 @@ import subprocess
 import sys
 import time as clock
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ola import measure, whole  # noqa: E402
+from ola import bench, kit, whole  # noqa: E402
 
-CLOCK_PERIOD = 1.0 / 75e6
-TARGET_HZ = 150e6
 ETF_AMP = "10m"
 PHASE_CODES = (4, 12)
+EXPECTED_SIGNS = (1, -1)
 SWITCH_TIME = 10.0e-6
 STOP_TIME = 16.2e-6
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8")
 
 SAVED = [
@@ -29,19 +25,6 @@ SAVED = [
     "v(idac5)", "v(idac4)", "v(idac3)", "v(idac2)", "v(idac1)", "v(idac0)",
     "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(xro.xcore.ctrl)",
 ]
-
-
-def kit_subcircuits(names, defined):
-    """Kit-cell subcircuits that the bench needs and the cell netlist does not define."""
-    wanted = [name for name in names if name.lower() not in defined]
-    text = KIT_CELLS.read_text()
-    blocks = []
-    for name in wanted:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise SystemExit(f"kit cell {name} not found in {KIT_CELLS}")
-        blocks.append(match.group(0))
-    return "\n".join(blocks) + "\n"
 
 
 def phase_source(bit, first, second, vdd):
@@ -54,8 +37,7 @@ def write_deck(folder, header, netlist, vdd):
     # The run keeps ngspice's usual trtol of 7, which it lowers to 1 for d_cosim, with device
     # bypass. The 100 ps step keeps the counter's flops resolved at each CCO edge; a 300 ps step
     # let them jump between states.
-    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
-    (folder / "bench_cells.spice").write_text(kit_subcircuits(BENCH_CELLS, defined))
+    (folder / "bench_cells.spice").write_text(kit.kit_subcircuits(BENCH_CELLS, kit.defined_subcircuits(netlist)))
     lines = [
         "Whole readout, fixed phase at 22.5 and 67.5 degrees",
         f".include {header}",
@@ -104,73 +86,33 @@ def run_ngspice(deck, folder):
           f"{children.children_user + children.children_system:.0f} s CPU", flush=True)
 
 
-COUNT = [f"v(q{i})" for i in range(7)]
-CODE = [f"v(idac{i})" for i in range(6)]
-
-
-def window_total(run, start, stop):
-    """Raw counter total, resolved total and edge count of one counting window."""
-    read_at = stop + 20 * CLOCK_PERIOD
-    total = measure.signed(run.word(COUNT, read_at), 7)
-
-    # Resolved total: CCO phase between the direction changes at the counter's input
-    changes = np.sort(np.concatenate([run.edges("v(up)", rising=True), run.edges("v(up)", rising=False)]))
-    changes = changes[(changes > start) & (changes < stop)]
-    boundaries = np.concatenate([[start], changes, [stop]])
-    upward = run.levels("v(up)", 0.5 * (boundaries[:-1] + boundaries[1:]))
-    resolved = measure.resolved_total(run.edges("v(xro.clk)"), boundaries, np.where(upward, 1.0, -1.0))
-
-    # Edges as the counter should have counted them, after its synchronisers
-    counted = measure.signed_edge_count(
-        run.edges("v(xro.xcounter.cclk)"), run.time, run.wave("v(xro.xcounter.en_s)"),
-        run.wave("v(xro.xcounter.up_s)"), run.low, run.high, start - 10 * CLOCK_PERIOD, read_at)
-    return total, resolved, counted
-
-
 def analyse(path):
     """Figures of the top bench from its raw file."""
-    run = whole.Run(path)
+    with bench.stopping():
+        run = whole.Run(path)
 
-    # Counting windows from the enable at the counter's input
-    search_end = run.only_edge("v(half)")
-    en_rise = run.edges("v(en)", rising=True)
-    en_fall = run.edges("v(en)", rising=False)
-    en_rise = en_rise[en_rise > search_end]
-    en_fall = en_fall[en_fall > search_end]
-    if en_rise.size < 2 or en_fall.size < 2:
-        raise SystemExit(f"expected two counting windows, found {en_rise.size} starts and {en_fall.size} ends")
-    windows = list(zip(en_rise[:2], en_fall[:2]))
-    for start, stop in windows:
-        if abs((stop - start) / CLOCK_PERIOD - 256) > 0.5:
-            raise SystemExit(f"counting window of {(stop - start) / CLOCK_PERIOD:.2f} clocks, not 256")
+        # Counting windows from the enable at the counter's input
+        windows = bench.counting_windows(run, run.only_edge("v(half)"), len(PHASE_CODES))
+        bench.check_windows(windows)
 
-    # Search result and CCO frequency over the two frames before counting
-    first = windows[0][0]
-    code = run.word(CODE, first)
-    trim_error = int(run.levels("v(trim_error)", [first])[0])
-    frequency = measure.mean_frequency(run.edges("v(xro.clk)"), first - 128 * CLOCK_PERIOD, first)
+        # Search result and CCO frequency over the two frames before counting
+        first = windows[0][0]
+        trim = bench.trim_state(run, first, first - 128 * bench.CLOCK_PERIOD, first, "v(xro.clk)")
 
-    # Totals at the two phases
-    (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = [
-        window_total(run, start, stop) for start, stop in windows]
-    sign_errors = int(total_a <= 0) + int(total_b >= 0)
-    count_errors = max(abs(total_a - counted_a), abs(total_b - counted_b))
+        # Totals at the two phases
+        totals = [bench.window_total(run, start, stop) for start, stop in windows]
+        (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = totals
+        sign_errors = bench.sign_errors([window.total for window in totals], EXPECTED_SIGNS)
+        count_errors = bench.count_errors([window.total for window in totals],
+                                          [window.counted for window in totals])
 
-    # Readout power while counting
-    supply = run.wave("v(vdda)") * -run.wave("i(vdda)")
-    energy = 0.0
-    span = 0.0
-    for start, stop in windows:
-        inside = (run.time >= start) & (run.time <= stop)
-        time = run.time[inside]
-        energy += float(np.sum(0.5 * (supply[inside][1:] + supply[inside][:-1]) * np.diff(time)))
-        span += time[-1] - time[0]
-    power = energy / span
+        # Readout power while counting
+        power = bench.mean_power(run, windows)
 
-    print(f"search_code = {code}")
-    print(f"trim_error = {trim_error}")
-    print(f"cco_mhz = {frequency / 1e6:.4f}")
-    print(f"cco_error_pct = {100.0 * (frequency / TARGET_HZ - 1.0):.4f}")
+    print(f"search_code = {trim.code}")
+    print(f"trim_error = {trim.trim_error}")
+    print(f"cco_mhz = {trim.frequency / 1e6:.4f}")
+    print(f"cco_error_pct = {bench.error_pct(trim.frequency):.4f}")
     print(f"total_22 = {total_a}")
     print(f"total_67 = {total_b}")
     print(f"sign_errors = {sign_errors}")

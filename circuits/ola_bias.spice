@@ -21,10 +21,18 @@ XM6 ib_idac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd
 * Kick the loop out of its zero-current state
 * The pull-up is gated by vss. Gated by nbias, it loses its drive when the ramp couples nbias up, and at ss_cold
 * it then leaves sense low with the loop still off. Its current stays on after the start, near 0.13 uA at tt.
-XS1a sense vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of four in series, longest binned L
-XS1b pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of four in series, longest binned L
-XS1c pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of four in series, longest binned L
-XS1d pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of four in series, longest binned L
+* Ten devices of L 8 make up the length. At W 0.42 a longer L, up to 20, falls in the same model bin where PCLM
+* goes negative at ss, which ngspice refuses unless its model check is turned off.
+XS1a sense vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1b pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1c pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1d pull3 vss pull4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1e pull4 vss pull5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1f pull5 vss pull6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1g pull6 vss pull7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1h pull7 vss pull8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1i pull8 vss pull9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
+XS1j pull9 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one of ten in series, L of 8 for a valid bin at every corner
 XS2 sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of XM1, outpulls the pull-up only once the loop runs
 XS3 pbias sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick, sinks tens of uA at minimum width
 
