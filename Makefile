@@ -4,11 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/readout.toml
 CORNER ?= tt
 
-.PHONY: all rtl test signoff check top clean
+OUTSIDE := signoff/outside.toml
+
+.PHONY: all rtl test signoff check top search_fast clean
 
 all: rtl
 
-# Sequencer images for d_cosim
+# Build the sequencer images for d_cosim
 rtl: build/ola_sequencer_cosim.vvp build/ola_search_cosim.vvp
 
 build/ola_sequencer_cosim.vvp: benches/ola_sequencer_cosim.sv rtl/ola_sequencer.sv
@@ -19,23 +21,28 @@ build/ola_search_cosim.vvp: benches/ola_search_cosim.sv benches/ola_sequencer_co
 	mkdir -p build
 	iverilog -g2012 -s ola_search_cosim -o $@ $^
 
-# Python and RTL tests
+# Run the Python and RTL tests
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off
+# Run the whole sign-off
 signoff: rtl
 	signoff run $(CONFIG)
 
-# Tests, then the whole sign-off
+# Run the tests, then the whole sign-off
 check: test signoff
 
-# One bench at one corner while designing
+# Run one bench at one corner while designing
 top: rtl
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
+# Run any bench by name (make sim-counter)
 sim-%: rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Run the search with the CCO forced fast, outside CI
+search_fast: rtl
+	signoff sim $(OUTSIDE) search_fast --corner $(CORNER)
 
 clean:
 	rm -rf build

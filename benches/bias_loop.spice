@@ -66,7 +66,8 @@ echo "op_pbias_v = $&op_pbias_v"
 echo "op_startup_ua = $&op_startup_ua"
 echo "r_kohm = $&r_kohm"
 
-* Skip the sweep unless both copies conduct, so that the row then has no figure and fails
+* Skip the sweep unless both copies conduct
+* The row then has no figure and fails.
 let conducting = (op_ib_idac_ua gt 0.5) * (op_return_idac_ua gt 0.5)
 if conducting gt 0
   * Sweep the loop gain

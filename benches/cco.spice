@@ -1,16 +1,17 @@
 * CCO frequency against control current
 
-* ramp the supplies
+* Ramp the supplies
 Vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vlogic vlogic 0 dc {vdd} pwl(0 0 1u {vdd})
 .csparam supply = {vdd}
 
-* Sink the control current as the IDAC and gm stage would, with their drains and wire on ctrl.
+* Sink the control current as the IDAC and gm stage would
+* The 70 fF stands in for their drains and the wire on ctrl.
 .param current=16u
 Isink ctrl 0 dc {current} ac 1 pwl(0 0 1u {current})
 Cctrl ctrl 0 70f
 
-* oscillator into the counter clock buffer
+* Load the oscillator with the counter's clock buffer
 Vcco vdd cco_vdd 0
 Xdut cco_vdd 0 ctrl clk ola_cco
 Cwire clk 0 10f
@@ -21,7 +22,8 @@ Cclkbuf clkbuf 0 25f
 set num_threads=1
 save v(clk) v(ctrl) i(vcco) v(xdut.nbias)
 
-* run one transient per control current, keeping one mismatch draw
+* Run one transient per control current, all on one mismatch draw
+echo "cco bench: one transient per control current"
 compose currents values 5 10 13 16 19 23 30 40 52
 let points = length(currents)
 setplot const
@@ -61,7 +63,7 @@ while k < points
   let k = k + 1
 end
 
-* check that frequency rises with current
+* Check that the frequency rises with current
 let monotonic = 1
 let worst_swing = swing[0]
 let k = 1
@@ -75,7 +77,7 @@ while k < points
   let k = k + 1
 end
 
-* interpolate the 150 MHz and 300 MHz points
+* Interpolate the 150 MHz and 300 MHz points
 let i150 = 0
 let i300 = 0
 let gain = 0
@@ -105,7 +107,7 @@ echo "monotonic = $&monotonic"
 echo "clk_swing_ratio = $&worst_swing"
 echo "missing_points = $&missing"
 
-* estimate the ctrl pole at 16 uA from the operating point
+* Estimate the ctrl pole at 16 uA
 alterparam current = 16u
 reset
 op

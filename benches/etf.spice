@@ -57,6 +57,8 @@
 * Load the heater and inject its power
 Rheater heater vss {rheater}
 Bpower vss t0 I = {1/rheater}*V(heater,vss)*V(heater,vss)
+
+* Build the RC ladder
 C0 t0 vss {csection}
 R1 t0 t1 {rsection}
 C1 t1 vss {csection}
@@ -68,7 +70,7 @@ R4 t3 t4 {rsection}
 C4 t4 vss {csection}
 Rend t4 vss {rend}
 
-* Read the second node through 10 kOhm a leg at 0.9 V
+* Read the second node through 10 kOhm per leg at 0.9 V
 Vreference middle vss 0.9
 Ep leg_p middle t1 vss {emf_gain/2}
 En leg_n middle t1 vss {-emf_gain/2}

@@ -103,6 +103,8 @@ let dc_typ_mv = out_typ_dc/span*1e3
 let dc_over_amp = dc_typ_mv/amp_typ_mv
 let harmonic3_pct = 2/span*sqrt(out_typ_c3^2 + out_typ_s3^2)*1e3/amp_typ_mv*100
 let harmonic5_pct = 2/span*sqrt(out_typ_c5^2 + out_typ_s5^2)*1e3/amp_typ_mv*100
+
+* Check the heater swing against the supply
 let plateau = window_start + period/4
 meas tran heater_high find v(heater_typ) at=$&plateau
 meas tran supply find v(vdd) at=$&window_stop

@@ -1,10 +1,14 @@
 * gm stage transfer, offset and power
 
-* Ramp the supply and the reference current
+* Ramp the supply and take the reference from ola_bias
+* The IDAC at code 32 loads the other output, as in the readout.
 Vsup vdd 0 pwl(0 0 1u {vdd})
 Vgm_supply vdd vdd_gm 0
-Iref vdd ib pwl(0 0 1u 5u)
+Xbias vdd 0 ib_bias ib_idac ola_bias
+Vib ib_bias ib 0
+Xidac vdd 0 ib_idac vdd 0 0 0 0 0 0 ctrl ola_idac
 Cib ib 0 10f
+Cibidac ib_idac 0 10f
 
 * Drive 10 kOhm a leg at 0.9 V common mode
 Vcm cm 0 pwl(0 0 1u 0.9)
@@ -18,10 +22,11 @@ Cinn inn 0 10f
 
 Xgm vdd_gm 0 inp inn out ib ola_gm
 
-* Hold out at the control voltage of a CCO at 16 uA
+* Hold out at the control voltage of the CCO near its 150 MHz current
+* The IDAC at code 32 and a 1 uA sink set about 16 uA into the CCO over the corners.
 * The output is held at this voltage through an ammeter, so the pair's current is read at a fixed ctrl.
 Xcco vdd 0 ctrl clk ola_cco
-Isink ctrl 0 pwl(0 0 1u 16u)
+Isink ctrl 0 pwl(0 0 1u 1u)
 Cctrl ctrl 0 10f
 Cclk clk 0 10f
 Ehold hold 0 ctrl 0 1
@@ -29,23 +34,25 @@ Vout out hold 0
 
 .control
 set num_threads=1
-save i(vgm_supply) i(vout) v(out) v(vdd) v(ib) v(ctrl) v(inp) v(inn) v(xgm.tail) v(xgm.drain_p) v(xgm.drain_n) v(xgm.mirror) v(xgm.cascode)
+save i(vgm_supply) i(vib) i(vout) v(out) v(vdd) v(ib) v(ctrl) v(inp) v(inn) v(xgm.tail) v(xgm.drain_p) v(xgm.drain_n) v(xgm.mirror) v(xgm.cascode)
 
 * Ramp up and read the supply current
 echo "gm bench: supply ramp"
 tran 2n 4u
 meas tran supply_current avg i(vgm_supply) from=3u to=4u
+meas tran reference avg i(vib) from=3u to=4u
 meas tran supply find v(vdd) at=4u
-let power_uw = (supply_current + 5e-6) * supply * 1e6
+let power_uw = (supply_current + reference) * supply * 1e6
+let ib_ua = reference * 1e6
 echo "power_uw = $&power_uw"
+echo "ib_ua = $&ib_ua"
 
 * Read the operating point
 * The sources ramp in the transient alone, so set their final values for the DC analyses.
 echo "gm bench: operating point"
 alter @vsup[dc] = $&supply
-alter @iref[dc] = 5e-6
 alter @vcm[dc] = 0.9
-alter @isink[dc] = 16e-6
+alter @isink[dc] = 1e-6
 op
 let vds_p = v(xgm.drain_p) - v(xgm.tail)
 let vds_n = v(xgm.drain_n) - v(xgm.tail)

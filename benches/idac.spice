@@ -1,13 +1,23 @@
 * IDAC transfer, half cell and code-step settling
 
-* ramp the supplies and the reference
+* Ramp the supplies and the reference
 Vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vlogic vlogic 0 dc {vdd} pwl(0 0 1u {vdd})
-Ireference vdd ib dc 2.5u pwl(0 0 1u 2.5u)
+
+* Take the reference from ola_bias, with the gm stage on its other output
+Xbias vdd 0 ib_gm ib ola_bias
+Xgm vdd 0 inp inn gm_out ib_gm ola_gm
+Vcommon common 0 dc 0.9 pwl(0 0 1u 0.9)
+Rinp common inp 10k
+Rinn common inn 10k
+Vgm_hold gm_out 0 dc {vdd-0.65} pwl(0 0 1u {vdd-0.65})
+Cwire_ib ib 0 10f
+Cwire_ibgm ib_gm 0 10f
 .csparam supply = {vdd}
 
-* Hold the code in dc levels for the sweep. The transient steps 31 to 32 at 2.5 us and back
-* at 3 us, after the 2 pF on ib has settled from the ramp.
+* Set the code by dc levels for the sweep
+* The transient steps the code from 31 to 32 at 2.5 us and back at 3 us, after the 2 pF
+* on ib has settled from the ramp.
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
 Vbit5 bit5 0 dc {vdd*b5} pwl(0 0 2.5u 0 2.5001u {vdd} 3u {vdd} 3.0001u 0)
 Vbit4 bit4 0 dc {vdd*b4} pwl(0 0 1u {vdd} 2.5u {vdd} 2.5001u 0 3u 0 3.0001u {vdd})
@@ -17,7 +27,7 @@ Vbit1 bit1 0 dc {vdd*b1} pwl(0 0 1u {vdd} 2.5u {vdd} 2.5001u 0 3u 0 3.0001u {vdd
 Vbit0 bit0 0 dc {vdd*b0} pwl(0 0 1u {vdd} 2.5u {vdd} 2.5001u 0 3u 0 3.0001u {vdd})
 Vbith bith 0 dc {vdd*bh} pwl(0 0)
 
-* drive the code inputs from kit buffers
+* Drive the code inputs from kit buffers
 Xbuffer5 bit5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
 Xbuffer4 bit4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 Xbuffer3 bit3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
@@ -33,16 +43,23 @@ Cwire1 code1 0 10f
 Cwire0 code0 0 10f
 Cwireh half 0 10f
 
-* sink from the oscillator control input
+* Sink from the oscillator's control input
+* For the operating points Rtie holds ctrl 0.65 V below vdd, inside the 0.5 to 0.81 V that the
+* CCO's diode leaves at 150 MHz over the corners, so the sourcing fixed part is read at low codes too.
+* The transient opens it.
+.param rtie=1m
 Xdut vdd 0 ib code5 code4 code3 code2 code1 code0 half out ola_idac
 Cwireout out 0 10f
 Vammeter ctrl out 0
+Rtie ctrl hold {rtie}
+Vhold hold 0 dc {vdd-0.65} pwl(0 0 1u {vdd-0.65})
 Xcco vdd 0 ctrl clk ola_cco
 Cwireclk clk 0 10f
 Xclkbuf clk 0 0 vlogic vlogic clkbuf sky130_fd_sc_hd__clkbuf_4
 Cclkbuf clkbuf 0 25f
 
-* Copy the unit 16 times on its own reference diode to read its mismatch.
+* Copy the unit 16 times from a separate reference diode
+* The spread of the copies gives the unit's mismatch.
 Imatch vdd match_bias dc 2.5u pwl(0 0 1u 2.5u)
 Xmatch_diode1 match_bias match_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xmatch_diode2 match_bias match_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -85,7 +102,9 @@ Xmatch16 match16 match_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.
 .control
 set num_threads=1
 
-* sweep the codes at the operating point, the last one 31 with the half cell on
+* Sweep the codes at the operating point
+* The last entry repeats code 31 with the half cell on.
+echo "idac bench: operating points at 13 codes"
 let codes = vector(13)
 let codes[0] = 0
 let codes[1] = 1
@@ -141,7 +160,7 @@ while k < 13
   let k = k + 1
 end
 
-* report the transfer
+* Report the transfer
 setplot const
 let fixed = output[0]
 let full = output[11]
@@ -152,7 +171,7 @@ echo "lsb_ua = $&lsb"
 echo "full_ua = $&full"
 echo "half_ua = $&half"
 
-* DNL across the carries 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32
+* Find the DNL across the carries 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32
 compose lower values 0 1 3 5 7 9
 compose upper values 1 2 4 6 8 10
 let worst = 0
@@ -171,11 +190,13 @@ while k < 6
 end
 echo "dnl_worst_lsb = $&worst"
 
-* step 31 to 32 and back, ramping the supplies first
+* Step the code from 31 to 32 and back after the supply ramp
 alterparam bh = 0
+alterparam rtie = 1e12
 reset
 save v(code5) v(clk) i(vammeter)
-tran 10p 3.4u
+echo "idac bench: code-step transient to 3.4 us"
+tran 25p 3.4u
 let level = supply/2
 meas tran edge_up when v(code5)=$&level rise=1 td=2.4u
 meas tran edge_down when v(code5)=$&level fall=1 td=2.9u

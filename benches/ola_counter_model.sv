@@ -1,4 +1,4 @@
-// Up/down counter, cycle-true model of ola_counter
+// Cycle-true model of ola_counter
 `timescale 1ps/1ps
 
 module ola_counter_model (
@@ -15,7 +15,7 @@ module ola_counter_model (
     logic up_first, up_sync, en_first, en_sync;
     logic count_enable;
 
-    // direction and enable synchronisers, cleared with the counter
+    // Synchronise direction and enable, cleared with the counter
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             up_first <= 1'b0;
@@ -30,7 +30,7 @@ module ola_counter_model (
         end
     end
 
-    // count, stopped at 64 while sat is high
+    // Count, stopping at 64 while sat is high
     assign count_enable = en_sync && !(sat && count[6]);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -40,7 +40,7 @@ module ola_counter_model (
             count <= up_sync ? count + 7'd1 : count - 7'd1;
     end
 
-    // MSB latch, written by the strobe alone
+    // Latch the MSB on the strobe, with no reset
     always_ff @(posedge strobe) msb <= count[6];
 
 endmodule

@@ -1,12 +1,14 @@
 // Sequencer behind d_cosim
 `timescale 1ps/1ps
 
-// One input and one output vector, first bridge port as the most significant bit
+// d_cosim passes one input and one output vector, with the first bridge port as the most
+// significant bit.
 module ola_sequencer_cosim (
     input  logic [9:0]  din,
     output logic [14:0] dout
 );
 
+    // Map the bridge bits to the sequencer ports
     ola_sequencer sequencer (
         .clk        (din[9]),
         .rst_n      (din[8]),

@@ -1,5 +1,9 @@
-Trim search with the CCO forced fast, 1 mV ETF
+Trim search with the CCO forced fast
+
+* Set the ETF amplitude to 1 mV
 .param etf_amp=1m
+
+* Include the whole readout with its sequencer
 .model ola_sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ola_sequencer_cosim.vvp"] delay=100p
 .include $ROOT/benches/models.spice
 .include $ROOT/benches/etf.spice
@@ -12,7 +16,7 @@ Trim search with the CCO forced fast, 1 mV ETF
 * Pull 60 uA more from ctrl, so the CCO runs above 300 MHz even at code 0
 Ifast xro.xcore.ctrl 0 dc 0 pwl(0 0 1u 60u)
 
-* trim-only conversion
+* Select a trim-only conversion
 Vmode mode 0 0
 Vpt4 pt4 0 0
 Vpt3 pt3 0 0
@@ -23,6 +27,7 @@ Vpt0 pt0 0 0
 .control
 set num_threads=1
 save v(xro.clk) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
+echo "search_fast bench: transient to 7.3 us"
 tran 100p 7.3u
 write search_fast.raw
 .endc

@@ -1,4 +1,4 @@
-"""Search with the CCO forced fast: saturation of the counter and trim_error."""
+"""Forced-fast search figures."""
 
 import os
 import pathlib
@@ -15,15 +15,16 @@ def main():
     with bench.stopping():
         run = whole.Run(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "search_fast.raw")
 
-        # Counter value at each search strobe
+        # Read the counter at each search strobe
         strobes, counts = bench.strobe_counts(run, STROBES)
 
-        # First trial, and the search result just after the half-LSB cell comes on
+        # Measure the first trial, and read the result just after the half-LSB cell comes on
         trial = bench.frequency(run, "v(xro.clk)", strobes[0] - 400e-9, strobes[0] - 20e-9)
         end = run.only_edge("v(half)") + 20e-9
         code = bench.code_at(run, end)
         trim_error = bench.flag_at(run, "v(trim_error)", end)
 
+    # Print the figures
     print("counts at the strobes: " + " ".join(str(count) for count in counts))
     print(f"first_trial_mhz = {trial / 1e6:.2f}")
     print(f"largest_count = {max(counts)}")

@@ -1,4 +1,4 @@
-"""Mean CCO frequency over the frame after the search."""
+"""Search bench figures."""
 
 import os
 import pathlib
@@ -13,10 +13,11 @@ def main():
     with bench.stopping():
         run = whole.Run(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "search.raw")
 
-        # Frame after the search, and the search result at its end
+        # Read the CCO over the frame after the search, and the result at its end
         start, stop = bench.search_frame(run)
         trim = bench.trim_state(run, stop, start, stop, "v(cco)")
 
+    # Print the figures
     print(f"cco_mhz = {trim.frequency / 1e6:.4f}")
     print(f"cco_error_pct = {bench.error_pct(trim.frequency):.4f}")
     print(f"code = {trim.code}")

@@ -1,10 +1,8 @@
-* Sequencer with its bridges and kit-cell buffers
-* The d_cosim model ola_sequencer_model and the bridge models ola_to_digital and
-* ola_to_analog are defined in the deck, which knows the project's path.
+* Sequencer with bridges and buffers
 .subckt ola_sequencer_io vdd vss clk rst_n start mode pt4 pt3 pt2 pt1 pt0 msb
 + drive up en sat cnt_rst_n strobe idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
 
-* input buffers
+* Buffer the inputs
 Xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 Xbrst rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
 Xbstart start vss vss vdd vdd start_b sky130_fd_sc_hd__buf_2
@@ -16,7 +14,9 @@ Xbpt1 pt1 vss vss vdd vdd pt1_b sky130_fd_sc_hd__buf_2
 Xbpt0 pt0 vss vss vdd vdd pt0_b sky130_fd_sc_hd__buf_2
 Xbmsb msb vss vss vdd vdd msb_b sky130_fd_sc_hd__buf_2
 
-* logic
+* Bridge into and out of the sequencer model
+* The deck defines ola_sequencer_model and the bridge models, because only the deck knows
+* the project's path.
 Ain [clk_b rst_b start_b mode_b pt4_b pt3_b pt2_b pt1_b pt0_b msb_b]
 + [d_clk d_rst d_start d_mode d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_msb] ola_to_digital
 Aseq [d_clk d_rst d_start d_mode d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_msb]
@@ -26,7 +26,7 @@ Aout [d_drive d_up d_en d_sat d_cnt_rst_n d_strobe d_i5 d_i4 d_i3 d_i2 d_i1 d_i0
 + [a_drive a_up a_en a_sat a_cnt_rst_n a_strobe a_i5 a_i4 a_i3 a_i2 a_i1 a_i0 a_half a_trim_error a_busy]
 + ola_to_analog
 
-* output buffers
+* Buffer the outputs
 Xbdrive a_drive vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 Xbup a_up vss vss vdd vdd up sky130_fd_sc_hd__buf_2
 Xben a_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
@@ -44,13 +44,11 @@ Xbterr a_trim_error vss vss vdd vdd trim_error sky130_fd_sc_hd__buf_2
 Xbbusy a_busy vss vss vdd vdd busy sky130_fd_sc_hd__buf_2
 .ends ola_sequencer_io
 
-* Sequencer and counter model with their bridges and kit-cell buffers, for the trim search
-* The d_cosim model ola_search_model is defined in the deck. The CCO's clock comes from the
-* counter's own clock buffer.
+* Sequencer and counter model for the trim search
 .subckt ola_search_io vdd vss clk rst_n start mode pt4 pt3 pt2 pt1 pt0 cclk
 + drive idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
 
-* input buffers
+* Buffer the inputs
 Xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 Xbrst rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
 Xbstart start vss vss vdd vdd start_b sky130_fd_sc_hd__buf_2
@@ -61,7 +59,9 @@ Xbpt2 pt2 vss vss vdd vdd pt2_b sky130_fd_sc_hd__buf_2
 Xbpt1 pt1 vss vss vdd vdd pt1_b sky130_fd_sc_hd__buf_2
 Xbpt0 pt0 vss vss vdd vdd pt0_b sky130_fd_sc_hd__buf_2
 
-* logic
+* Bridge into and out of the sequencer and counter model
+* The deck defines ola_search_model. The counter model is clocked by cclk, which comes from
+* the counter's kit clock buffer.
 Ain [clk_b rst_b start_b mode_b pt4_b pt3_b pt2_b pt1_b pt0_b cclk]
 + [d_clk d_rst d_start d_mode d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_cclk] ola_to_digital
 Aseq [d_clk d_rst d_start d_mode d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_cclk]
@@ -71,7 +71,7 @@ Aout [d_drive d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_half d_trim_error d_busy]
 + [a_drive a_i5 a_i4 a_i3 a_i2 a_i1 a_i0 a_half a_trim_error a_busy]
 + ola_to_analog
 
-* output buffers
+* Buffer the outputs
 Xbdrive a_drive vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 Xbi5 a_i5 vss vss vdd vdd idac5 sky130_fd_sc_hd__buf_2
 Xbi4 a_i4 vss vss vdd vdd idac4 sky130_fd_sc_hd__buf_2

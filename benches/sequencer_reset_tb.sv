@@ -14,6 +14,7 @@ module sequencer_reset_tb;
 
     ola_sequencer dut (.*);
 
+    // Run the 75 MHz clock
     always #6667 clk = ~clk;
 
     // Count every output bit that is unknown
@@ -29,7 +30,7 @@ module sequencer_reset_tb;
     integer worst = 0;
 
     initial begin
-        // Inputs unknown while reset is asserted, then driven
+        // Hold the inputs unknown in reset, then drive them
         start = 1'bx;
         mode = 1'bx;
         phase_test = 'x;

@@ -1,4 +1,4 @@
-"""Whole readout on transistors: search, then fixed phase at 22.5 and 67.5 degrees."""
+"""Whole readout on transistors."""
 
 import os
 import pathlib
@@ -34,10 +34,10 @@ def phase_source(bit, first, second, vdd):
 
 
 def write_deck(folder, header, netlist, vdd):
-    # The run keeps ngspice's usual trtol of 7, which it lowers to 1 for d_cosim, with device
-    # bypass. The 100 ps step keeps the counter's flops resolved at each CCO edge; a 300 ps step
-    # let them jump between states.
+    # Copy the kit cells that the bench adds
     (folder / "bench_cells.spice").write_text(kit.kit_subcircuits(BENCH_CELLS, kit.defined_subcircuits(netlist)))
+
+    # Include the readout and its sequencer
     lines = [
         "Whole readout, fixed phase at 22.5 and 67.5 degrees",
         f".include {header}",
@@ -57,6 +57,10 @@ def write_deck(folder, header, netlist, vdd):
         ".option bypass=1",
     ]
     lines += [phase_source(bit, *PHASE_CODES, vdd) for bit in range(5)]
+
+    # Run with device bypass and the usual trtol of 7, which ngspice lowers to 1 for d_cosim
+    # The 100 ps step keeps the counter's flops resolved at each CCO edge, because a 300 ps step
+    # let them jump between states.
     lines += [
         ".control",
         "set num_threads=1",
@@ -77,6 +81,8 @@ def run_ngspice(deck, folder):
     begun = clock.time()
     with open(folder / "top.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+    # Fail on an error or an interrupted run
     log_text = (folder / "top.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.M) or "simulation interrupted" in log_text.lower():
         tail = "\n".join(log_text.splitlines()[-20:])
@@ -91,24 +97,25 @@ def analyse(path):
     with bench.stopping():
         run = whole.Run(path)
 
-        # Counting windows from the enable at the counter's input
+        # Find the counting windows from the enable at the counter's input
         windows = bench.counting_windows(run, run.only_edge("v(half)"), len(PHASE_CODES))
         bench.check_windows(windows)
 
-        # Search result and CCO frequency over the two frames before counting
+        # Read the search result and the CCO frequency over the two frames before counting
         first = windows[0][0]
         trim = bench.trim_state(run, first, first - 128 * bench.CLOCK_PERIOD, first, "v(xro.clk)")
 
-        # Totals at the two phases
+        # Total the windows at the two phases
         totals = [bench.window_total(run, start, stop) for start, stop in windows]
         (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = totals
         sign_errors = bench.sign_errors([window.total for window in totals], EXPECTED_SIGNS)
         count_errors = bench.count_errors([window.total for window in totals],
                                           [window.counted for window in totals])
 
-        # Readout power while counting
+        # Average the readout power while counting
         power = bench.mean_power(run, windows)
 
+    # Print the figures
     print(f"search_code = {trim.code}")
     print(f"trim_error = {trim.trim_error}")
     print(f"cco_mhz = {trim.frequency / 1e6:.4f}")
@@ -137,6 +144,7 @@ def main():
 
     deck = write_deck(folder, header, netlist, vdd)
     run_ngspice(deck, folder)
+    print("reading top.raw", flush=True)
     analyse(folder / "top.raw")
 
 

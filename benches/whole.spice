@@ -1,21 +1,21 @@
-* Whole readout with its sequencer and the bench ETF
-* The including deck includes stimulus.spice, defines etf_amp and the sources of mode and
-* pt4..pt0, and the models ola_sequencer_model, ola_to_digital and ola_to_analog.
+* Whole readout with sequencer and ETF
 
-* sequencer
+* Place the sequencer
+* The including deck must include stimulus.spice and define the sources of mode and pt4..pt0,
+* etf_amp, and the models ola_sequencer_model, ola_to_digital and ola_to_analog.
 Xseq vddd 0 clk rst_n start mode pt4 pt3 pt2 pt1 pt0 msb
 + drive up en sat cnt_rst_n strobe idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
 + ola_sequencer_io
 
-* heater buffer and bench ETF
+* Buffer the heater drive into the bench ETF
 Xheat drive 0 0 vddh vddh heater sky130_fd_sc_hd__buf_8
 Xetf heater 0 etfp etfn etf amp={etf_amp} tk=300.15
 
-* readout
+* Place the readout
 Xro vdda 0 etfp etfn idac5 idac4 idac3 idac2 idac1 idac0 half
 + up en sat cnt_rst_n strobe q0 q1 q2 q3 q4 q5 q6 msb ola_readout
 
-* read-out and status loads
+* Load the read-out and status outputs
 Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f

@@ -16,7 +16,7 @@ XM3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=1
 XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, diode
 XM5a ib_gm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, half of the 5 uA
 XM5b ib_gm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, half of the 5 uA
-XM6 ib_idac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, 2.5 uA
+XM6 ib_idac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 1.2 units, 3 uA: an LSB this large keeps the IDAC's span of codes within 4 to 59, and within 5% of 150 MHz at ff_hot
 
 * Kick the loop out of its zero-current state
 * The pull-up is gated by vss. Gated by nbias, it loses its drive when the ramp couples nbias up, and at ss_cold

@@ -1,14 +1,13 @@
-* Oscillator core: reference, gm stage, IDAC and CCO
-* Every net between blocks carries 10 fF of estimated wire capacitance.
+* Oscillator core
 .subckt ola_core vdd vss inp inn code5 code4 code3 code2 code1 code0 half clk
 
-* blocks
+* Place the blocks
 Xbias vdd vss ib_gm ib_idac ola_bias
 Xgm vdd vss inp inn ctrl ib_gm ola_gm
 Xidac vdd vss ib_idac code5 code4 code3 code2 code1 code0 half ctrl ola_idac
 Xcco vdd vss ctrl clk ola_cco
 
-* estimated wire loads
+* Add the estimated wire loads
 Cw_inp inp vss 10f
 Cw_inn inn vss 10f
 Cw_ctrl ctrl vss 10f

@@ -2,24 +2,20 @@
 
 .subckt ola_idac vdd vss ib code5 code4 code3 code2 code1 code0 half out
 
-* reference diode
+* Mirror the reference
 Xref1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, long for matching and output resistance, four set the LSB to ib/4
 Xref2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, long for matching and output resistance, four set the LSB to ib/4
 Xref3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, long for matching and output resistance, four set the LSB to ib/4
 Xref4 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, long for matching and output resistance, four set the LSB to ib/4
 
-* fixed part
-Xfix1 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix2 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix3 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix4 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix5 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix6 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix7 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xfix8 tailf ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
-Xswf out vdd tailf vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ held on, sized as bit 3 for the same drop
+* Source the fixed part
+* It sources two units into out, so that the codes needed over the corners sit inside 4 to 59.
+Xfix1 pfix ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+Xfix2 pfix ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
+Xfdiode pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of 2 for about 0.2 V of overdrive at 2 uA, under the 0.5 V that ctrl leaves at ff_hot
+Xfsource out pfix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xfdiode, L of 2 for output resistance at ctrl
 
-* bit 5
+* Steer bit 5
 Xu5_1 tail5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu5_2 tail5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu5_3 tail5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
@@ -57,7 +53,7 @@ Xoff5 vdd off5 tail5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.94
 Xinvoff5 code5 vss vss vdd vdd off5 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon5 off5 vss vss vdd vdd on5 sky130_fd_sc_hd__inv_1 $ true drive
 
-* bit 4
+* Steer bit 4
 Xu4_1 tail4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu4_2 tail4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu4_3 tail4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
@@ -79,7 +75,7 @@ Xoff4 vdd off4 tail4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 Xinvoff4 code4 vss vss vdd vdd off4 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon4 off4 vss vss vdd vdd on4 sky130_fd_sc_hd__inv_1 $ true drive
 
-* bit 3
+* Steer bit 3
 Xu3_1 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu3_2 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu3_3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
@@ -93,7 +89,7 @@ Xoff3 vdd off3 tail3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 Xinvoff3 code3 vss vss vdd vdd off3 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon3 off3 vss vss vdd vdd on3 sky130_fd_sc_hd__inv_1 $ true drive
 
-* bit 2
+* Steer bit 2
 Xu2_1 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu2_2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu2_3 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
@@ -103,7 +99,7 @@ Xoff2 vdd off2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 Xinvoff2 code2 vss vss vdd vdd off2 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon2 off2 vss vss vdd vdd on2 sky130_fd_sc_hd__inv_1 $ true drive
 
-* bit 1
+* Steer bit 1
 Xu1_1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xu1_2 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xon1 out on1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -111,14 +107,14 @@ Xoff1 vdd off1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xinvoff1 code1 vss vss vdd vdd off1 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon1 off1 vss vss vdd vdd on1 sky130_fd_sc_hd__inv_1 $ true drive
 
-* bit 0
+* Steer bit 0
 Xu0_1 tail0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit
 Xon0 out on0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xoff0 vdd off0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the out side
 Xinvoff0 code0 vss vss vdd vdd off0 sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvon0 off0 vss vss vdd vdd on0 sky130_fd_sc_hd__inv_1 $ true drive
 
-* half cell
+* Steer the half cell
 Xhalf1 tailh ib mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ two units in series, about half a unit
 Xhalf2 mid ib vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ two units in series, about half a unit
 Xonh out onh tailh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -126,10 +122,16 @@ Xoffh vdd offh tailh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xinvoffh half vss vss vdd vdd offh sky130_fd_sc_hd__inv_1 $ complement drive
 Xinvonh offh vss vss vdd vdd onh sky130_fd_sc_hd__inv_1 $ true drive
 
-* array dummies
+* Fill the array with dummies
 Xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
 Xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
 Xdummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
 Xdummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy9 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
+Xdummy10 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fills the 9 by 9 array
 
 .ends

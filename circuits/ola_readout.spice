@@ -1,13 +1,12 @@
 * Phase readout
-* Every net between blocks carries 10 fF of estimated wire capacitance.
 .subckt ola_readout vdd vss inp inn code5 code4 code3 code2 code1 code0 half
 + up en sat rst_n strobe q0 q1 q2 q3 q4 q5 q6 msb
 
-* blocks
+* Place the core and counter
 Xcore vdd vss inp inn code5 code4 code3 code2 code1 code0 half clk ola_core
 Xcounter vdd vss clk up en sat rst_n strobe q0 q1 q2 q3 q4 q5 q6 msb ola_counter
 
-* estimated wire loads
+* Add the estimated wire loads
 Cw_up up vss 10f
 Cw_en en vss 10f
 Cw_sat sat vss 10f

@@ -66,14 +66,18 @@ First review
      - major
      - Half-LSB cell after the search; IDAC range and LSB budgeted per corner with the
        reference spread; the thermopile wired so its DC lowers the CCO current.
-     - Top bench (cco_trim) at every corner; search bench (cco_trim_mismatch).
+     - Top bench (cco_trim) at every corner; search bench at every corner (cco_trim_search) and
+       over 12 mismatch samples at tt (cco_trim_mismatch), ss_cold and ff_hot
+       (cco_trim_mismatch_corners); lag bench, which holds the codes needed from 4 sigma of offset
+       and the 10 mV test's DC within 4 to 59 (idac_code_low, idac_code_high) and ctrl at least
+       0.45 V below vdd (ctrl_headroom) at every corner.
    * - L3
      - A search trial above 300 MHz wraps the counter and reads as slow; nothing flags a search
        that ends at code 0 or 63.
      - major
      - The counter saturates at 64 while sat is high; trim_error flags the end codes.
      - Sequencer RTL test with a fast and a slow CCO; counter bench at 400 MHz with saturation;
-       search_fast bench at tt (run outside CI), where 60 uA more on ctrl runs the first trial at
+       search_fast bench at tt (run outside CI with make search_fast), where 60 uA more on ctrl runs the first trial at
        670 MHz: every step reads 64, the search ends at code 0 and raises trim_error.
    * - L4
      - A pfet_01v8 diode at ctrl leaves ctrl near 0.3 V at ss_cold, below the pair's common
@@ -103,7 +107,7 @@ First review
      - The IDAC range did not cover its own contributors.
      - major
      - As L2.
-     - As L2; the idac bench prints range and LSB at every corner.
+     - As L2; the idac bench prints the fixed part, LSB and full scale at every corner.
    * - B4
      - CI exceeded 30 minutes by the plan's own figures.
      - major
@@ -160,3 +164,81 @@ Second review
      - Fixed. The counter has a two-level carry look-ahead, and its bench runs it at 400 MHz,
        up and down and saturating, at every corner.
      - Own row counter_speed at every corner.
+
+Reviews of the phase capture and the word decision
+--------------------------------------------------
+
+These cases were found in the plan of the phase capture and of the conversion's decision. None
+of their parts is built yet, so none has its covering run. Each is listed in signoff/pending
+under the capture or the conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - N = 18 needs K of 6.7 MHz/mV, which wraps the 7-bit counter on the 10 mV test, and the
+       counting error and the loop's own error add at the worst point.
+     - blocker
+     - An 8-bit counter, and N times the least K over the corners at least 160 MHz/mV, with K
+       taken with the taps loaded and the DNL within a quarter step.
+     - The lag bench prints K at every corner (4.86 to 7.51 MHz/mV, schematic, without taps).
+       Capture bench, 8-bit counter and model: to come.
+   * - C2
+     - A one-clock skip pulse masks two edges.
+     - blocker
+     - Skip is a toggle, one masked edge for each change, changes at least 2 clocks apart.
+     - Counter bench with skip, sequencer bench: to come.
+   * - C3
+     - Skip in the wrong window runs away or adds two counts.
+     - blocker
+     - A high counter is corrected only in an up window and a low one only in a down window, from
+       2 clocks after a change to 2 clocks before the next.
+     - Sequencer bench: to come.
+   * - C4
+     - Phases copied on the synchroniser's own edge always read as not seen near that edge.
+     - major
+     - Banks clocked by the direction change and by replica-delayed copies, with the cycle's
+       parity from two toggle flops.
+     - Capture bench at every corner and at the 10 mV peak frequency: to come.
+   * - C5
+     - The capture adds devices to a CI that is already near its budget.
+     - major
+     - The capture's flops idle between changes, its buffers run only while window is high, and
+       the search deck leaves the capture out. The rate is measured on a 2 us run before N is
+       chosen.
+     - The README's CPU time per bench: to come with the capture.
+   * - C6
+     - A decision on the counter's sign alone carries the capture's remainder into the result.
+     - blocker
+     - The whole word is latched in the CCO domain at the strobe, and the decision takes the
+       word less the sum.
+     - Counter bench (word latch), sequencer bench, model: to come.
+   * - C7
+     - A conversion that starts away from a decision instant carries a start-up transient.
+     - major
+     - Each conversion starts with the counter and the sum cleared, and counts from the strobe of
+       its first frame to the strobe after its last.
+     - Sequencer bench, model: to come.
+   * - C8
+     - With separate synchronisers on the enable and the strobe, the first latched word reads −1.
+     - major
+     - The conversion's count enable comes from the strobe's own synchroniser.
+     - Counter bench (first word after release), sequencer bench, model: to come.
+   * - C9
+     - The sizing figures used a dither that the plan did not have.
+     - major
+     - A nine-level dither, −2 to +2 LSB in half-LSB steps, and figures quoted as a spread over
+       seed sets.
+     - Model bench over several seed sets: to come.
+   * - C10
+     - The loop's sign was written nowhere, and the thermopile's wiring reverses it.
+     - blocker
+     - The sign chain written once, the sweep's control current given the ETF path's sign, and a
+       model run on the bench ETF's waveform at 45 degrees that must converge.
+     - Model bench (ETF-waveform sweep), sequencer bench: to come.

@@ -12,8 +12,8 @@ The pull-up is now gated by vss, and the sense device was cut to a fifth of the 
 
 Start-up current left running
 -----------------------------
-One pfet_01v8 of 0.42/20 um as the always-on pull-up drew 0.54 uA after the start. Four of them
-in series draw 0.135 uA at tt. The kit has no pfet_01v8 bin beyond 20 um of length.
+One pfet_01v8 of 0.42/20 um as the always-on pull-up drew 0.54 uA after the start. A long stack
+in series draws about 0.13 uA at tt. The kit has no pfet_01v8 bin beyond 20 um of length.
 
 Start-up band measure voided the run
 ------------------------------------
@@ -89,9 +89,39 @@ the MSB in four samples. Units of 0.6/8 um give 1.4 to 1.8%.
 
 Control-node headroom at ff_hot
 -------------------------------
-The wide lvt control diode that keeps the control-node pole short sits only about 0.24 V below
-vdd at ff_hot. The gm stage's output mirror then leaves saturation, its gm falls to 0.52 mS and
-it sinks about 11 uA at zero input, so the search ends at code 2 there. This is still open.
+The wide lvt control diode (14.4/0.42 um) that kept the control-node pole short ran in weak
+inversion and sat only about 0.24 V below vdd at ff_hot. The gm stage's output mirror then left
+saturation and sank about 11.8 uA at the ETF's DC, and with the 8-unit fixed part on top the
+IDAC could not bring the CCO down to 150 MHz with a 1 mV ETF: the lag bench at ff_hot stopped
+with code 0 at 170.2 MHz (schematic, the lag bench of this fix run on the circuits of commit
+939d3b5). The diode is now 2.4/0.42 um with the starving devices and the bias leg scaled with
+it, and ctrl sits 0.501 V below vdd at ff_hot at the search code (lag bench, ff_hot, schematic).
+
+IDAC span over the corners
+--------------------------
+The IDAC's unit current follows the beta multiplier, from 0.53 uA at ss_cold to 0.95 uA at
+ff_hot, and the gm stage's gm per unit falls with temperature. The codes needed run from a 1 mV
+ETF with 4 sigma of offset one way to the 10 mV test's DC with 4 sigma the other way. With the
+IDAC's reference output at 1.1 mirror units and a fixed part of three sinking units, they ran
+from 0.86 (ff_hot) to 56.3 (ss_cold), 55.4 codes, more than the range of 4 to 59 holds. The IDAC's reference output is now 1.2 mirror units, which
+makes the LSB larger by a fifth, and the fixed part sources two units into ctrl instead of
+sinking eight. The codes needed now run from 5.57 (ff_hot) to 56.1 (ss_cold) (lag bench, every
+corner, schematic), and the LSB at ff_hot is 0.948 uA, 4.8% of 150 MHz.
+
+Start-up pull-up in a rejected model bin
+----------------------------------------
+The pull-up of four pfet_01v8 of 0.42/20 um in series falls in a bin whose Pclm is −0.00102 at
+ss, and ngspice stops on it ("Fatal: Pclm = -0.00102272 is not positive") unless its model check
+is turned off. Ten devices of 0.42/8 um in series take a valid bin at every corner.
+
+Reference benches loaded by stand-ins
+-------------------------------------
+The startup and bias_loop benches loaded the reference with stand-in diodes, and the gm bench
+took an ideal 5 uA where ola_bias gives 3.79 uA at ss_cold and 7.42 uA at ff_hot. The lag bench
+ran at code 13 with no ETF DC, an operating point that the circuit never reaches. The startup and
+bias_loop benches now load ib_gm and ib_idac with the real gm stage and the IDAC at code 32, the
+gm bench takes its reference from ola_bias, and the lag bench runs at each corner's search code
+with the bench ETF's DC on the inputs.
 
 Sign-off too slow for two cores
 -------------------------------

@@ -61,7 +61,7 @@ def trim_state(run, at, start, stop, cco):
     return Trim(frequency(run, cco, start, stop), code_at(run, at), flag_at(run, "v(trim_error)", at))
 
 
-# Counting windows
+# Find the counting windows
 
 def counting_windows(run, after, count, enable="v(en)"):
     """The first count enable pulses that begin after a time, as (start, stop) pairs."""
@@ -90,7 +90,7 @@ def check_windows(windows, clocks=WINDOW_CLOCKS, period=CLOCK_PERIOD):
             raise measure.MeasureError(f"counting window of {length:.2f} clocks, not {clocks}")
 
 
-# Window totals
+# Total the windows
 
 def counter_total(run, at, bits=COUNTER_BITS, prefix="q"):
     """Two's-complement counter word at one time."""
@@ -142,7 +142,7 @@ def count_errors(totals, counted):
     return max(abs(total - edges) for total, edges in zip(totals, counted))
 
 
-# Supply power
+# Measure the supply power
 
 def mean_power(run, windows, voltage="v(vdda)", current="i(vdda)"):
     """Mean power drawn from a supply over the windows together."""
@@ -162,7 +162,7 @@ def mean_power(run, windows, voltage="v(vdda)", current="i(vdda)"):
     return energy / span
 
 
-# Search
+# Find the search frame and strobes
 
 def search_frame(run, period=CLOCK_PERIOD):
     """The frame after the search, which begins 16 clocks after the half-LSB cell comes on."""

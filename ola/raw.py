@@ -15,6 +15,7 @@ def read_raw(path):
     except OSError as error:
         raise RawError(f"cannot read raw file {path}: {error}") from error
 
+    # Read the header and the variable names
     header = {}
     names = []
     position = 0
@@ -43,6 +44,7 @@ def read_raw(path):
             key, value = line.split(":", 1)
             header[key.strip()] = value.strip()
 
+    # Check the declared sizes
     count = _header_int(header, "No. Variables", path)
     points = _header_int(header, "No. Points", path)
     if len(names) != count:
@@ -50,6 +52,7 @@ def read_raw(path):
     if "complex" in header.get("Flags", ""):
         raise RawError(f"{path}: complex data is not read here")
 
+    # Decode the binary or ASCII values
     if kind == "Binary":
         needed = 8 * count * points
         block = data[position:position + needed]

@@ -26,14 +26,14 @@ module ola_sequencer (
     localparam logic [2:0] COUNT     = 3'd4;
     localparam logic [2:0] HOLD      = 3'd5;
 
-    // Search step of 40 clocks
+    // Schedule the 40-clock search step
     localparam logic [5:0] STEP_LAST     = 6'd39;
     localparam logic [5:0] STEP_RELEASE  = 6'd2;
     localparam logic [5:0] STEP_EN_ON    = 6'd4;
     localparam logic [5:0] STEP_EN_OFF   = 6'd36;
     localparam logic [5:0] STEP_STROBE   = 6'd38;
 
-    // Frame clocks
+    // Schedule the frame events
     localparam logic [5:0] FRAME_STROBE  = 6'd4;
     localparam logic [5:0] HOLD_RESET    = 6'd40;
     localparam logic [5:0] HOLD_RELEASE  = 6'd48;
@@ -49,7 +49,7 @@ module ola_sequencer (
 
     assign frame_clock_next = (state == IDLE) ? 6'd0 : frame_clock + 6'd1;
 
-    // Reference of phase code k: high from clock 16+k to clock 47+k
+    // Raise the reference of phase code k from clock 16+k to clock 47+k
     function automatic logic reference(input logic [5:0] clock, input logic [4:0] code);
         logic [6:0] first;
         logic [6:0] last;
@@ -58,7 +58,8 @@ module ola_sequencer (
         return ({1'b0, clock} >= first) && ({1'b0, clock} <= last);
     endfunction
 
-    // Heater drive: high in the second half of the frame, toggled at half the clock rate while trimming
+    // Drive the heater in the second half of the frame
+    // While trimming, the drive toggles at half the clock rate instead.
     logic drive_next;
     always_comb begin
         case (state)
@@ -68,6 +69,7 @@ module ola_sequencer (
         endcase
     end
 
+    // Step the conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
@@ -92,6 +94,7 @@ module ola_sequencer (
             strobe      <= 1'b0;
 
             case (state)
+                // Wait for start
                 IDLE: begin
                     en        <= 1'b0;
                     up        <= 1'b0;
@@ -105,7 +108,7 @@ module ola_sequencer (
                     end
                 end
 
-                // One frame of heater toggling before the search
+                // Toggle the heater for one frame before the search
                 PRESETTLE: begin
                     if (frame_clock == 6'd63) begin
                         state      <= SEARCH;
@@ -117,7 +120,8 @@ module ola_sequencer (
                     end
                 end
 
-                // Successive approximation, MSB first, 32 clocks of counting against 64 counts
+                // Search by successive approximation, MSB first
+                // Each step counts for 32 clocks against 64 counts.
                 SEARCH: begin
                     step_clock <= (step_clock == STEP_LAST) ? 6'd0 : step_clock + 6'd1;
                     if (step_clock == STEP_RELEASE) cnt_rst_n <= 1'b1;
@@ -141,7 +145,7 @@ module ola_sequencer (
                     end
                 end
 
-                // Rest of the frame and two whole frames with the drive on
+                // Settle for the rest of the frame and two whole frames with the drive on
                 SETTLE: begin
                     if (frame_clock == 6'd63) begin
                         if (frames_left == 2'd0) begin
@@ -162,7 +166,7 @@ module ola_sequencer (
                     if (mode && frames_left == 2'd0 && frame_clock == RELEASE_CLOCK) cnt_rst_n <= 1'b1;
                 end
 
-                // Fixed-phase test: four frames of counting against one reference
+                // Count four frames against one reference in the fixed-phase test
                 COUNT: begin
                     up <= reference(frame_clock_next, phase_code);
                     if (frame_clock == FRAME_STROBE - 6'd1) strobe <= 1'b1;
@@ -177,7 +181,7 @@ module ola_sequencer (
                     end
                 end
 
-                // Held frame: total read, then reset and released while held
+                // Hold one frame to read the total, then reset and release the counter
                 HOLD: begin
                     if (frame_clock == HOLD_RESET - 6'd1)   cnt_rst_n <= 1'b0;
                     if (frame_clock == HOLD_RELEASE - 6'd1) cnt_rst_n <= 1'b1;
@@ -200,7 +204,7 @@ module ola_sequencer (
         end
     end
 
-    // Phase codes above 16 (90 degrees) are clipped
+    // Clip phase codes above 16 (90 degrees)
     function automatic logic [4:0] clip_phase(input logic [4:0] code);
         return (code > 5'd16) ? 5'd16 : code;
     endfunction

@@ -77,8 +77,8 @@ def load(name):
     return module
 
 
-# Top bench run
-# Half comes on at 100 clocks; a 64-clock enable pulse of the search precedes it. The windows
+# Build a synthetic top bench run
+# Half comes on at 100 clocks, after a 64-clock enable pulse of the search. The windows
 # hold 142 and 118 clocks of upward direction out of 256, at 150 MHz from the first window on,
 # so their resolved totals are +56 and -40. The synchronised enable stays high one clock longer
 # in the first window and rises one clock late in the second (direction down both times), so
@@ -116,7 +116,7 @@ def top_waves(enable=None):
     first = WINDOWS[0][0]
     waves.analog("v(vdda)", [(0.0, VDD), (TOP_STOP, VDD)])
 
-    # Supply current low while counting, high elsewhere
+    # Lower the supply current while counting
     current = [(0.0, -5e-3)]
     for (start, stop), amps in zip(WINDOWS, WINDOW_CURRENTS):
         current += [(start - 5 * T, -5e-3), (start - 5 * T + 1e-9, amps),
@@ -124,14 +124,14 @@ def top_waves(enable=None):
     current.append((TOP_STOP, -5e-3))
     waves.analog("i(vdda)", current)
 
-    # CCO at 153 MHz up to the first window, then at 150 MHz with an edge on every other clock
+    # Run the CCO at 153 MHz up to the first window, then at 150 MHz, two edges per clock
     before = first - np.arange(int((first - 5e-9) * 153e6), -1, -1) / 153e6
     after = first + np.arange(1, int((TOP_STOP - first) / (T / 2))) * (T / 2)
     cco = np.concatenate([before, after])
     waves.clock("v(xro.clk)", cco)
     waves.clock("v(xro.xcounter.cclk)", cco + 0.2e-9)
 
-    # Enable and direction, and their synchronised copies
+    # Drive the enable and direction, and their synchronised copies
     spans = [(20 * T, 84 * T)] + WINDOWS + [(730 * T, 735 * T)]
     waves.pulses("v(en)", spans if enable is None else enable)
     sync_spans = [(20 * T, 84 * T), (WINDOWS[0][0], WINDOWS[0][1] + T),
@@ -142,7 +142,7 @@ def top_waves(enable=None):
     waves.pulses("v(up)", upward)
     waves.pulses("v(xro.xcounter.up_s)", [(start + SYNC_DELAY, stop + SYNC_DELAY) for start, stop in upward])
 
-    # Search result, then the counter cleared at each window and holding its total after it
+    # Set the search result, then clear the counter at each window and hold its total after it
     waves.logic("v(half)", [(SEARCH_END, 1)])
     waves.logic("v(trim_error)", [(95 * T, 0)], initial=1)
     waves.bus("idac", 6, [(SEARCH_END - 5 * T, 29)], initial=32)
@@ -323,7 +323,7 @@ def test_top_run_ending_early_fails(tmp_path):
         load("top").analyse(path)
 
 
-# Search bench run
+# Build a synthetic search bench run
 # Half comes on at 50 clocks, so the frame after the search runs from 66 to 130 clocks. The
 # CCO runs at 153 MHz from 50 ns before that frame to 50 ns after it, and at 140 MHz elsewhere.
 
@@ -355,7 +355,7 @@ def test_search_frame_and_figures(tmp_path, monkeypatch, capsys):
     assert trim.frequency == pytest.approx(153e6, rel=1e-9)
     assert (trim.code, trim.trim_error) == (41, 1)
 
-    # Print the post's lines
+    # Check the post's printed lines
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     capsys.readouterr()
     load("search_post").main()
@@ -392,9 +392,9 @@ def test_search_missing_code_bit_fails(tmp_path, monkeypatch):
         load("search_post").main()
 
 
-# Forced-fast search run
-# Six strobes 50 clocks apart from 40 clocks; the counter holds its value for 5 clocks either
-# side of each and 17 otherwise. The CCO runs at 250 MHz over the first trial and 100 MHz
+# Build a synthetic forced-fast search run
+# Six strobes come 50 clocks apart from 40 clocks. The counter holds its value for 5 clocks
+# either side of each and 17 otherwise. The CCO runs at 250 MHz over the first trial and 100 MHz
 # elsewhere. Half comes on 20 clocks after the last strobe, code and trim_error 10 ns later.
 
 STROBES = [(40 + 50 * index) * T for index in range(6)]
@@ -430,7 +430,7 @@ def test_fast_search_figures(tmp_path, monkeypatch, capsys, counts):
     assert found == counts
     assert bench.frequency(run, "v(xro.clk)", strobes[0] - 400e-9, strobes[0] - 20e-9) == pytest.approx(250e6, rel=1e-9)
 
-    # Print the post's lines
+    # Check the post's printed lines
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     capsys.readouterr()
     load("search_fast_post").main()

@@ -1,3 +1,5 @@
+"""Bitstream decoding tests."""
+
 import math
 
 import numpy as np

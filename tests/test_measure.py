@@ -1,3 +1,5 @@
+"""Waveform measurement tests."""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""Raw file reader tests."""
+
 import numpy as np
 import pytest
 

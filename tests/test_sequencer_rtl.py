@@ -1,3 +1,5 @@
+"""Sequencer and counter model tests in Icarus."""
+
 import pathlib
 import re
 import shutil
@@ -12,6 +14,7 @@ def run_bench(tmp_path, sources, least_checks):
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog is needed"
     image = tmp_path / "bench.vvp"
+    print(f"compiling and running {' '.join(sources)}", flush=True)
     subprocess.run([iverilog, "-g2012", "-o", str(image)] + [str(ROOT / source) for source in sources], check=True)
     run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=300, check=True)
     print(run.stdout)

@@ -1,3 +1,5 @@
+"""Whole-circuit run tests."""
+
 import numpy as np
 import pytest
 
@@ -8,7 +10,7 @@ from tests.test_raw import write_binary
 def make_run(tmp_path):
     time = np.linspace(0.0, 100e-9, 1001)
     supply = np.full_like(time, 1.8)
-    # q0 high, q1 low, q2 high after 50 ns; start rises once at 30 ns
+    # Hold q0 high and q1 low, raise q2 at 50 ns and start once at 30 ns
     q0 = np.full_like(time, 1.8)
     q1 = np.zeros_like(time)
     q2 = np.where(time > 50e-9, 1.8, 0.0)
