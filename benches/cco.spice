@@ -1,14 +1,14 @@
 * CCO frequency against control current
 
 * Ramp the supplies
-Vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Vlogic vlogic 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsupply vdd 0 dc {vdd} pwl(0 0 0.2u {vdd})
+Vlogic vlogic 0 dc {vdd} pwl(0 0 0.2u {vdd})
 .csparam supply = {vdd}
 
 * Sink the control current as the IDAC and gm stage would
 * The 70 fF stands in for their drains and the wire on ctrl.
 .param current=16u
-Isink ctrl 0 dc {current} ac 1 pwl(0 0 1u {current})
+Isink ctrl 0 dc {current} ac 1 pwl(0 0 0.2u {current})
 Cctrl ctrl 0 70f
 
 * Load the oscillator with the counter's clock buffer
@@ -38,11 +38,11 @@ while k < points
   let value = currents[k]*1e-6
   alterparam current = $&value
   reset
-  tran 20p 2.1u
+  tran 20p 1.4u
   let first = 0
   let last = 0
-  meas tran first when v(clk)=$&half rise=5 td=1.5u
-  meas tran last when v(clk)=$&half rise=25 td=1.5u
+  meas tran first when v(clk)=$&half rise=5 td=0.7u
+  meas tran last when v(clk)=$&half rise=25 td=0.7u
   if last > first
     meas tran supply_current avg i(vcco) from=$&first to=$&last
     meas tran ctrl_level avg v(ctrl) from=$&first to=$&last

@@ -146,36 +146,42 @@ Blocks
    * - ola_bias
      - beta multiplier, K = 4, nfet_01v8 units of 2/2 um, res_high_po of about 30 kOhm,
        pfet_01v8_lvt mirrors; a start-up whose kick turns off once the loop conducts
-     - ib_gm 4.96 uA and ib_idac 2.48 uA at tt, 3.79/1.89 uA at ss_cold, 7.42/3.71 uA at
-       ff_hot; 22.5 uW at tt; start within 0.91 us of the supply crossing 1.62 V; loop gain
-       0.532 to 0.549 (startup and bias_loop benches, five corners)
+     - ib_gm 4.96 uA and ib_idac 2.97 uA at tt, 3.79/2.27 uA at ss_cold, 7.42/4.43 uA at
+       ff_hot; 23.4 uW at tt; start within 0.91 us of the supply crossing 1.62 V; loop gain
+       0.532 to 0.549 (startup and bias_loop benches, five corners, commit 910a57b)
    * - ola_gm
      - nfet_01v8_lvt pair, two units of 26/0.25 um a side, lvt cascodes on both drains,
        pfet_01v8_lvt mirror load, 16-unit tail of about 77 uA
-     - gm 0.806 mS, 145 uW, 2.5% compression at 27 mV at tt; gm 0.52 mS at ff_hot (gm bench);
-       offset sigma 2.92 mV over the 12-sample run at tt (gm bench), 2.47 mV over a 200-sample run
-       outside sign-off
+     - gm 0.821 mS, 148 uW with its reference, 2.5% compression at 27 mV at tt; gm 0.67 (ss_hot)
+       to 1.00 mS (ff_cold) over the corners, biased from ola_bias with ctrl held at the CCO's
+       150 MHz level (gm bench, commit 910a57b); offset sigma 2.72 mV over 24 mismatch samples at
+       tt (gm bench, run outside sign-off on commit 910a57b)
    * - ola_cco
-     - pfet_01v8_lvt control diode of 14.4/0.42 um mirrored 1:2 into three current-starved
-       stages of lvt inverters with MIM load capacitors, two-inverter output buffer
-     - 150 MHz at 15.4 uA, 8.5 MHz/uA, 300 MHz at 33.3 uA, 77 uW at 150 MHz, ctrl at 1.34 V,
-       ctrl pole 0.30 degrees at 1.17 MHz (cco bench, tt); 150 MHz at 15.3 to 16.2 uA over the
-       five corners
+     - pfet_01v8_lvt control diode of 2.4/0.42 um mirrored 1:2 into three current-starved
+       stages of lvt inverters with 1.25 x 1.25 um MIM load capacitors, two-inverter output buffer
+     - 150 MHz at 16.4 uA, 8.4 MHz/uA, 300 MHz at 34.9 uA, 76 uW at 150 MHz, ctrl at 1.12 V,
+       ctrl pole 0.37 degrees at 1.17 MHz with 70 fF on ctrl (cco bench, tt); 150 MHz at 16.1 to
+       18.1 uA over the five corners (cco bench, commit 910a57b)
    * - ola_idac
-     - 63 unit nfet_01v8 sources of 0.6/8 um in binary groups, 8 fixed units, a half-LSB cell of
-       two units in series, 4 dummies; each group steered between ctrl and a dump at vdd by an
-       NMOS pair, sized with the group's current, with its own drivers
-     - fixed part 5.01 uA, LSB 0.626 uA, full scale 44.5 uA, half cell 0.30 uA at tt with a
-       2.5 uA reference; worst DNL 0.014 LSB over the five corners; unit sigma 1.4 to 1.8% over
-       4 samples at tt (idac bench)
+     - 63 unit nfet_01v8 sources of 0.6/8 um in binary groups, a half-LSB cell of two units in
+       series and 10 dummies, in a 9 by 9 array with the 4 reference units and 2 units that feed
+       the fixed part; the fixed part sources 2 units into ctrl through a pfet_01v8 mirror; each
+       group is steered between ctrl and a dump at vdd by an NMOS pair, sized with the group's
+       current, with its own drivers
+     - fixed part −1.47 uA (sourcing), LSB 0.743 uA, full scale 45.3 uA, half cell 0.36 uA at tt
+       from ola_bias with ctrl held 0.65 V below vdd; LSB 0.567 uA at ss_cold and 1.11 uA at
+       ff_hot; worst DNL 0.011 LSB (idac bench, tt, ss_cold and ff_hot, commit 910a57b)
    * - ola_counter
      - seven dfrtp toggle flops with a two-level carry look-ahead, two-flop synchronisers on up
        and en, saturation at 64, dfxtp MSB latch
      - counts 30 up and down and saturates at 64 at 400 MHz at every corner (counter bench)
 
-The lag from the 20 kOhm source to the CCO control current is 0.777 to 0.909 degrees over the
-corners, a spread of 0.132 degrees (lag bench). The pair's drain-source voltage is at least
-0.143 V, at ss_cold.
+The lag from the 20 kOhm source to the CCO control current, at each corner's search code with
+the ETF's DC, is 0.837 to 0.937 degrees over the corners, a spread of 0.100 degrees (lag bench,
+commit 910a57b). The pair's drain-source voltage is at least 0.143 V, at ss_cold, and ctrl sits
+at least 0.501 V below vdd, at ff_hot. The IDAC covers, at every corner, the codes needed from a
+1 mV ETF with 4 sigma of gm offset one way to the 10 mV test's DC with 4 sigma the other way:
+5.57 (ff_hot) to 56.10 (ss_cold), within the 4 to 59 that leave room for the conversion's dither.
 
 Whole circuit
 -------------
@@ -196,54 +202,55 @@ gate them, and resolves both totals to fractions of a CCO cycle.
      - Resolved totals
      - Readout power
    * - tt
-     - 29
-     - +2.88%
-     - 55, −42
-     - 55.25, −42.82
-     - 0.364 mW
+     - 35
+     - −1.22%
+     - 57, −42
+     - 55.14, −42.70
+     - 0.365 mW
    * - ss_cold
-     - 39
-     - +1.73%
-     - 51, −39
-     - 49.05, −38.11
-     - 0.252 mW
+     - 43
+     - −0.83%
+     - 46, −37
+     - 46.82, −36.06
+     - 0.254 mW
    * - ss_hot
-     - 25
-     - +1.05%
-     - 39, −33
-     - 41.27, −32.37
-     - 0.319 mW
+     - 34
+     - +0.53%
+     - 40, −33
+     - 42.04, −31.75
+     - 0.324 mW
    * - ff_cold
-     - 26
-     - +0.76%
-     - 57, −47
-     - 60.86, −47.73
-     - 0.464 mW
+     - 34
+     - +0.84%
+     - 60, −48
+     - 61.81, −49.14
+     - 0.472 mW
    * - ff_hot
-     - 2
-     - +0.81%
-     - 30, −24
-     - 28.09, −22.21
-     - 0.605 mW
+     - 26
+     - +3.26%
+     - 52, −39
+     - 49.05, −38.27
+     - 0.617 mW
 
-With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 670 MHz, the
+With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 602 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
-(search_fast bench, tt, run outside CI at commit 346a053, with the transistor counter).
+(search_fast bench, tt, run outside CI on commit 910a57b, with the transistor counter).
 
-Over 12 mismatch samples at tt the search leaves the CCO within −2.62% and +0.14% of 150 MHz
-(search bench, 1 mV ETF, counter model). All other figures in this section come from the run of
-`.ci/run` on commit 346a053 held to two cores.
+With a 1 mV ETF the search leaves the CCO within −2.57% (ff_hot) and −0.18% (ss_hot) of
+150 MHz at the five corners, within −3.04% and +0.03% over 12 mismatch samples at tt, and within
+−2.52% and +0.96% over 12 samples each at ss_cold and ff_hot (search bench, counter model). The
+figures of this section come from `signoff sim` runs of commit 910a57b.
 
 Limitations
 -----------
 
-At ff_hot the control diode sits only about 0.24 V below vdd, so the gm stage's output mirror
-leaves saturation. Its gm falls to 0.52 mS and it sinks about 11 uA at zero input, which is why
-the search ends at code 2 there. A part whose offset adds to this can reach code 0 and raise
-trim_error. At ff_hot the readout draws 0.605 mW, above the 0.6 mW that the specification sets at
-tt. At ff_cold the resolved total at 22.5 degrees reaches 61 counts, close to the counter's limit
-of 63. The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and a
-sub-cycle capture of the CCO's phase is still to come.
+At ff_cold the total at 22.5 degrees reaches 60 counts, close to the 7-bit counter's limit of
+63. At ff_hot the readout draws 0.617 mW, above the 0.6 mW that the specification sets at tt.
+The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and the sub-cycle capture
+of the CCO's phase is still to come. The front end's gain K runs from 4.86 MHz/mV (ss_hot) to
+7.51 MHz/mV (ff_cold) without the capture's taps. The IDAC's unit current follows the reference
+over the corners, so the LSB in CCO frequency is largest at ff_hot, and that sets how large K
+can be made before the codes needed leave the range of 4 to 59.
 
 Bench ETF
 ---------

@@ -97,6 +97,15 @@ with code 0 at 170.2 MHz (schematic, the lag bench of this fix run on the circui
 939d3b5). The diode is now 2.4/0.42 um with the starving devices and the bias leg scaled with
 it, and ctrl sits 0.501 V below vdd at ff_hot at the search code (lag bench, ff_hot, schematic).
 
+Front-end gain halved at ff_hot
+-------------------------------
+With the gm stage's output mirror in triode at ff_hot, about 0.3 uA of each 0.93 uA IDAC step
+went into the gm stage's own output, and K, the CCO's frequency per mV of ETF amplitude, fell
+from 6.6 MHz/mV at tt to 3.5 MHz/mV there. With ctrl 0.50 V below vdd the mirror stays
+saturated, and K now runs from 4.86 MHz/mV (ss_hot) to 7.51 MHz/mV (ff_cold), with 6.78 at tt
+and 5.79 at ff_hot (lag bench, every corner, schematic, commit 910a57b, with the CCO and its
+clock buffer as the gm stage's load).
+
 IDAC span over the corners
 --------------------------
 The IDAC's unit current follows the beta multiplier, from 0.53 uA at ss_cold to 0.95 uA at

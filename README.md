@@ -18,48 +18,102 @@ code and runs the conversion.
                  +--------+------------------------- up, en, sat, rst, strobe ----------+----------------+
 ```
 
+## Using the readout
+
+You clock the sequencer at 75 MHz and hold rst_n low until the supply and the reference have
+settled (the reference starts within 1 us of the supply reaching 1.62 V). A conversion starts on
+the first clock at which start is high while busy is low. busy rises on the next clock and stays
+high until the conversion ends, so you can hold start high or pulse it for one clock.
+
+| Input | What you set |
+|---|---|
+| start | high for at least one clock while busy is low, to start |
+| mode | 0 to trim the CCO and stop; 1 to trim and then run the fixed-phase test |
+| phase_test[4:0] | the test's reference phase in steps of 5.625 degrees (0 to 16, larger codes read as 16) |
+
+| Output | Meaning |
+|---|---|
+| busy | a conversion runs |
+| trim_error | the search ended at code 0 with the CCO still fast, or at code 63 with it still slow |
+| q0 to q6 (ola_readout) | the counter, two's complement, to be read in the held frame of the test |
+
+Every conversion first toggles the heater for one frame, then searches the IDAC code MSB first in
+six steps of 40 clocks and settles for two frames with the half-LSB cell on. With mode 0 busy
+then falls. With mode 1 the test counts four frames against the reference of phase_test and holds
+one frame, in which you read the counter. It then repeats with the phase_test that is set at the
+end of the held frame, for as long as mode stays high. Lower mode during a test to end it after
+its held frame. Change phase_test only while the counter is held, so that each group of four
+frames sees one reference.
+
+The coarse and fine conversions are not built yet, so the readout does not yet give a phase
+word. doc/datasheet.rst describes the timing, the blocks and the bench ETF.
+
 ## Results
 
 Every figure comes from schematic simulation (junction areas and estimated wire loads, no
-drawn layout yet) in the run of `.ci/run` on commit 346a053 in a fresh clone with an empty HOME,
-held to two cores with taskset, whose `signoff run signoff/readout.toml` ended in SIGNOFF OPEN.
-The whole circuit runs on transistors with the sequencer in d_cosim at every corner: tt (1.8 V,
+drawn layout yet) of commit 910a57b at the five corners of the specification: tt (1.8 V,
 27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot
-(1.98 V, 125 C). The search bench, which runs the twelve mismatch samples, runs the counter as
-its cycle-true model in d_cosim; the top bench runs it on transistors.
+(1.98 V, 125 C). They come from `signoff sim` runs of each bench at every corner. The search
+bench runs the counter as its cycle-true model in d_cosim, and the top bench runs it on
+transistors.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
 | phase_detect_signs | 0 wrong signs | 0 at every corner | top |
-| phase_detect_difference | at least 6 counts | 54 (ff_hot) | top |
-| function_typical | at least 6 counts | 97 (tt) | top |
-| cco_trim | within 5% of 150 MHz | +2.88% (tt) | top |
-| cco_trim_mismatch | within 5%, 12 samples | −2.62% to +0.14% (tt) | search |
-| lag | at most 1.0 degree | 0.909 degrees (ss_hot) | lag |
-| lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.777 degrees (ff_hot); spread 0.132 degrees | lag |
+| phase_detect_difference | at least 6 counts | 73 (ss_hot) | top |
+| function_typical | at least 6 counts | 99 (tt) | top |
+| cco_trim | within 5% of 150 MHz | +3.26% (ff_hot) | top |
+| cco_trim_mismatch | within 5%, 12 samples at tt | −3.04% (sample 7) to +0.03% | search |
+| lag | at most 1.0 degree | 0.937 degrees (ss_hot) | lag |
+| lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.837 degrees (ff_cold); spread 0.100 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 (ff_hot) | bias_loop |
-| power | at most 0.6 mW at tt | 0.364 mW (tt) | top |
+| power | at most 0.6 mW at tt | 0.365 mW (tt); 0.617 mW at ff_hot, where no limit applies | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner | top |
 | counter_speed (own row) | 0 counts at 400 MHz | 0 at every corner | counter |
 | etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV (ss_cold) | etf |
-| zoom_error, model_agreement, noise | | not built: the model | |
+| ctrl_headroom (own row) | at least 0.45 V | 0.501 V (ff_hot) | lag |
+| idac_code_low, idac_code_high (own rows) | codes needed within 4 to 59 | 5.57 (ff_hot) to 56.10 (ss_cold) | lag |
+| cco_trim_search (own row) | within 5% at every corner | −2.57% (ff_hot) | search |
+| cco_trim_mismatch_corners (own row) | within 5%, 12 samples at ss_cold and ff_hot | −2.52% (ss_cold, sample 7) to +0.96% | search |
+| zoom_error, model_agreement, noise | | not built: the capture and the model | |
 | sequencer_failures, sequencer_checks, sequencer slack and route | | not built: the model bench and the flow | |
+
+The margin of each row is its figure against its limit. The tightest are lag (0.063 degrees
+below 1.0 at ss_hot), the IDAC's codes (1.57 codes above 4 at ff_hot, 2.90 below 59 at ss_cold)
+and ctrl_headroom (0.051 V at ff_hot).
+
+The front end at each corner's search code with the ETF's DC (lag bench):
+
+| Corner | Search code | CCO current for 150 MHz | CCO gain | K | ctrl below vdd | Lag |
+|---|---|---|---|---|---|---|
+| tt | 24 | 16.41 uA | 8.37 MHz/uA | 6.78 MHz/mV | 0.675 V | 0.874 degrees |
+| ss_cold | 31 | 16.10 uA | 8.10 MHz/uA | 5.57 MHz/mV | 0.807 V | 0.890 degrees |
+| ss_hot | 25 | 17.21 uA | 7.88 MHz/uA | 4.86 MHz/mV | 0.659 V | 0.937 degrees |
+| ff_cold | 22 | 17.06 uA | 7.86 MHz/uA | 7.51 MHz/mV | 0.640 V | 0.837 degrees |
+| ff_hot | 17 | 18.08 uA | 7.66 MHz/uA | 5.79 MHz/mV | 0.501 V | 0.857 degrees |
+
+K is the gain from the ETF's amplitude to the CCO's frequency, without the capture's taps. The
+codes needed come from the gm stage's offset sigma of 2.72 mV (gm bench, 24 mismatch samples at
+tt), taken 4 sigma either way.
 
 The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, after the search:
 
-| Corner | Search code | CCO from 150 MHz | Total at 22.5 degrees | Total at 67.5 degrees | Difference | Power |
-|---|---|---|---|---|---|---|
-| tt | 29 | +2.88% | 55 | −42 | 97 | 0.364 mW |
-| ss_cold | 39 | +1.73% | 51 | −39 | 90 | 0.252 mW |
-| ss_hot | 25 | +1.05% | 39 | −33 | 72 | 0.319 mW |
-| ff_cold | 26 | +0.76% | 57 | −47 | 104 | 0.464 mW |
-| ff_hot | 2 | +0.81% | 30 | −24 | 54 | 0.605 mW |
+| Corner | Search code | CCO from 150 MHz | Totals at 22.5 and 67.5 degrees | Resolved totals | Power |
+|---|---|---|---|---|---|
+| tt | 35 | −1.22% | 57, −42 | 55.14, −42.70 | 0.365 mW |
+| ss_cold | 43 | −0.83% | 46, −37 | 46.82, −36.06 | 0.254 mW |
+| ss_hot | 34 | +0.53% | 40, −33 | 42.04, −31.75 | 0.324 mW |
+| ff_cold | 34 | +0.84% | 60, −48 | 61.81, −49.14 | 0.472 mW |
+| ff_hot | 26 | +3.26% | 52, −39 | 49.05, −38.27 | 0.617 mW |
+
+At ff_cold the total at 22.5 degrees reaches 60 of the 7-bit counter's 63 counts. The 8-bit
+counter that comes with the phase capture doubles that range.
 
 Every raw counter total equals the CCO edges counted in the waveform by the synchronised
-direction and enable. What is not built or not met stands in signoff/pending, which CI prints before the sign-off; the
-sign-off therefore ends in SIGNOFF OPEN, not PASS.
+direction and enable. What is not built or not met stands in signoff/pending, which CI prints
+before the sign-off, so the sign-off ends in SIGNOFF OPEN, not PASS.
 
 ## Running it
 
@@ -73,6 +127,11 @@ Run the tests and the whole sign-off, as CI does:
 
 `make sim-BENCH CORNER=ss_hot` runs any one bench at one corner. `.ci/run` installs what the
 project needs, builds the sequencer from source and runs `make check`.
+
+The search with the CCO forced fast (search_fast) runs outside CI, because it runs the counter
+on transistors for the whole search and takes longer than any other bench at one corner:
+
+    make search_fast CORNER=tt
 
 ## Tools
 
@@ -94,29 +153,30 @@ The project needs these tools, which it does not contain:
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the bench ETF, the whole-circuit bench and its scripts |
 | ola/ | raw-file reading, frequency and cycle-phase measurement, bitstream decoding |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits, the pending list and the configuration of the benches run outside CI |
 | tests/ | unit tests, the RTL testbench and the planted faults |
 | doc/ | datasheet, design review record, design failures |
 
 ## Run times
 
-CPU time of each bench on this machine (one ngspice thread each), from the two-core run above
-for top and search, and from `signoff sim` runs of the same commit at tt for the others:
+CPU time of each bench at one corner on this machine (one ngspice thread a run), from the
+`signoff sim` runs of commit 910a57b that gave the figures above:
 
-| Bench | CPU time |
-|---|---|
-| top, tt | 1302 s |
-| top, ss_hot | 1349 s |
-| top, other corners | 1296 s (ss_cold) to 1541 s (ff_cold) |
-| search, one mismatch sample | about 100 s |
-| counter | about 58 s |
-| lag | about 9 s |
-| etf | about 5 s |
-| startup, bias_loop | about 1.5 s each |
-| sequencer_reset | about 1 s |
+| Bench | CPU time a run | Runs in CI |
+|---|---|---|
+| top | about 1300 s (21.8 min of wall time per corner with five corners in parallel) | 5 |
+| search | about 78 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
+| idac | about 180 s | 5 |
+| cco | about 90 s | 5 |
+| lag | about 65 s | 5 |
+| counter | about 58 s | 5 |
+| gm | about 42 s | 5 |
+| etf | about 7 s | 5 |
+| startup, bias_loop | a few seconds each | 5 each |
+| sequencer_reset | about 1 s | 1 |
+| search_fast (outside CI) | about 2070 s at tt | none |
 
-`.ci/run` took 71 minutes of wall time on two cores (4249 s, of which `signoff run` took
-4180 s), above the 30 minutes aimed at. The five top runs set it. The benches run ngspice with
-the KLU solver. The top bench keeps trtol at 7 with device bypass and a 100 ps step, because
-ngspice lowers trtol to 1 when d_cosim is in the circuit and the counter's transistors then hold
-the step near 30 ps.
+The benches in CI add up to about 198 CPU-minutes. The top bench sets CI's wall time. The
+benches run ngspice with the KLU solver. The top bench keeps trtol at 7 with device bypass and a
+100 ps step, because ngspice lowers trtol to 1 when d_cosim is in the circuit and the counter's
+transistors then hold the step near 30 ps.
