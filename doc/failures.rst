@@ -162,3 +162,15 @@ With device bypass set for every bench, the startup bench read 0 us at tt instea
 because bypass skipped the slow start-up transient of the reference. Bypass is now set only in
 the top and search decks, whose figures come after the reference has settled, and the startup
 bench again reads 0.415 us at tt.
+
+8-bit counter too slow to simulate in the whole circuit
+-------------------------------------------------------
+The 8-bit counter with skip, a strobe synchroniser and a word latch (the next part, not yet in
+the whole circuit) clocks 20 flops and a three-buffer clock tree where the 7-bit counter clocked
+11 flops behind one buffer. In the top bench at tt it counted exactly (totals 56 and −42, equal
+to the edges in the waveform) but took 2749 s of CPU against 1420 to 1601 s for the 7-bit counter
+in the CI run of commit d1ae51b, and over the first 3 us of the same deck 355 s against 153 s.
+With device bypass the counter bench alone fell from about 5 to 2.8 CPU-minutes a corner. Five
+top runs at that rate would take 229 CPU-minutes, above the 200 that the whole sign-off may
+take, so the counter waits for a cheaper whole-circuit bench or for clock gating of its idle
+flops (runs on a working copy of commit d1ae51b).

@@ -160,23 +160,28 @@ The project needs these tools, which it does not contain:
 ## Run times
 
 CPU time of each bench at one corner on this machine (one ngspice thread a run), from the
-`signoff sim` runs of commit 910a57b that gave the figures above:
+`signoff sim` runs of commit 910a57b that gave the figures above. The sign-off runs only the
+benches that feed a row. The gm, idac and cco benches feed none, and you run them with
+`make sim-BENCH`.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | top | about 1300 s (21.8 min of wall time per corner with five corners in parallel) | 5 |
 | search | about 78 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
-| idac | about 180 s | 5 |
-| cco | about 90 s | 5 |
 | lag | about 65 s | 5 |
 | counter | about 58 s | 5 |
-| gm | about 42 s | 5 |
 | etf | about 7 s | 5 |
 | startup, bias_loop | a few seconds each | 5 each |
 | sequencer_reset | about 1 s | 1 |
-| search_fast (outside CI) | about 2070 s at tt | none |
+| idac | about 180 s | none |
+| cco | about 90 s | none |
+| gm | about 42 s | none |
+| search_fast | about 2070 s at tt | none |
 
-The benches in CI add up to about 198 CPU-minutes. The top bench sets CI's wall time. The
+The benches in CI add up to about 173 CPU-minutes from these figures. `.ci/run` on commit
+d1ae51b, in a fresh clone with an empty HOME on eight cores shared with other simulations, took
+36 minutes of wall time and 195 CPU-minutes, its five top runs 1420 to 1601 s of CPU each, and
+ended in SIGNOFF OPEN. The top bench sets CI's wall time. The
 benches run ngspice with the KLU solver. The top bench keeps trtol at 7 with device bypass and a
 100 ps step, because ngspice lowers trtol to 1 when d_cosim is in the circuit and the counter's
 transistors then hold the step near 30 ps.
