@@ -13,10 +13,24 @@ Cctrl ctrl 0 70f
 
 * Load the oscillator with the counter's clock buffer
 Vcco vdd cco_vdd 0
-Xdut cco_vdd 0 ctrl clk ola_cco
+Xdut cco_vdd 0 ctrl clk ph0 ph1 ph2 ph3 ph4 ph5 ola_cco
 Cwire clk 0 10f
 Xclkbuf clk 0 0 vlogic vlogic clkbuf sky130_fd_sc_hd__clkbuf_4
 Cclkbuf clkbuf 0 25f
+
+* Load each phase with the capture's gate, held idle
+Xphase0 ph0 0 0 0 vlogic vlogic idle0 sky130_fd_sc_hd__nand2_1
+Xphase1 ph1 0 0 0 vlogic vlogic idle1 sky130_fd_sc_hd__nand2_1
+Xphase2 ph2 0 0 0 vlogic vlogic idle2 sky130_fd_sc_hd__nand2_1
+Xphase3 ph3 0 0 0 vlogic vlogic idle3 sky130_fd_sc_hd__nand2_1
+Xphase4 ph4 0 0 0 vlogic vlogic idle4 sky130_fd_sc_hd__nand2_1
+Xphase5 ph5 0 0 0 vlogic vlogic idle5 sky130_fd_sc_hd__nand2_1
+Cwire0 ph0 0 5f
+Cwire1 ph1 0 5f
+Cwire2 ph2 0 5f
+Cwire3 ph3 0 5f
+Cwire4 ph4 0 5f
+Cwire5 ph5 0 5f
 
 .control
 set num_threads=1

@@ -25,12 +25,26 @@ Xgm vdd_gm 0 inp inn out ib ola_gm
 * Hold out at the control voltage of the CCO near its 150 MHz current
 * The IDAC at code 32 and a 1 uA sink set about 16 uA into the CCO over the corners.
 * The output is held at this voltage through an ammeter, so the pair's current is read at a fixed ctrl.
-Xcco vdd 0 ctrl clk ola_cco
+Xcco vdd 0 ctrl clk ph0 ph1 ph2 ph3 ph4 ph5 ola_cco
 Isink ctrl 0 pwl(0 0 1u 1u)
 Cctrl ctrl 0 10f
 Cclk clk 0 10f
 Ehold hold 0 ctrl 0 1
 Vout out hold 0
+
+* Load each phase with the capture's gate, held idle
+Xphase0 ph0 0 0 0 vdd vdd idle0 sky130_fd_sc_hd__nand2_1
+Xphase1 ph1 0 0 0 vdd vdd idle1 sky130_fd_sc_hd__nand2_1
+Xphase2 ph2 0 0 0 vdd vdd idle2 sky130_fd_sc_hd__nand2_1
+Xphase3 ph3 0 0 0 vdd vdd idle3 sky130_fd_sc_hd__nand2_1
+Xphase4 ph4 0 0 0 vdd vdd idle4 sky130_fd_sc_hd__nand2_1
+Xphase5 ph5 0 0 0 vdd vdd idle5 sky130_fd_sc_hd__nand2_1
+Cwire_ph0 ph0 0 5f
+Cwire_ph1 ph1 0 5f
+Cwire_ph2 ph2 0 5f
+Cwire_ph3 ph3 0 5f
+Cwire_ph4 ph4 0 5f
+Cwire_ph5 ph5 0 5f
 
 .control
 set num_threads=1

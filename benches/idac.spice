@@ -53,10 +53,24 @@ Cwireout out 0 10f
 Vammeter ctrl out 0
 Rtie ctrl hold {rtie}
 Vhold hold 0 dc {vdd-0.65} pwl(0 0 1u {vdd-0.65})
-Xcco vdd 0 ctrl clk ola_cco
+Xcco vdd 0 ctrl clk ph0 ph1 ph2 ph3 ph4 ph5 ola_cco
 Cwireclk clk 0 10f
 Xclkbuf clk 0 0 vlogic vlogic clkbuf sky130_fd_sc_hd__clkbuf_4
 Cclkbuf clkbuf 0 25f
+
+* Load each phase with the capture's gate, held idle
+Xphase0 ph0 0 0 0 vlogic vlogic idle0 sky130_fd_sc_hd__nand2_1
+Xphase1 ph1 0 0 0 vlogic vlogic idle1 sky130_fd_sc_hd__nand2_1
+Xphase2 ph2 0 0 0 vlogic vlogic idle2 sky130_fd_sc_hd__nand2_1
+Xphase3 ph3 0 0 0 vlogic vlogic idle3 sky130_fd_sc_hd__nand2_1
+Xphase4 ph4 0 0 0 vlogic vlogic idle4 sky130_fd_sc_hd__nand2_1
+Xphase5 ph5 0 0 0 vlogic vlogic idle5 sky130_fd_sc_hd__nand2_1
+Cwire_ph0 ph0 0 5f
+Cwire_ph1 ph1 0 5f
+Cwire_ph2 ph2 0 5f
+Cwire_ph3 ph3 0 5f
+Cwire_ph4 ph4 0 5f
+Cwire_ph5 ph5 0 5f
 
 * Copy the unit 16 times from a separate reference diode
 * The spread of the copies gives the unit's mismatch.

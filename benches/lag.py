@@ -1,6 +1,5 @@
 """Front-end lag and gain at the search code."""
 
-import os
 import pathlib
 import re
 import subprocess
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ola import kit, measure, raw  # noqa: E402
+from ola import capture, kit, measure, raw  # noqa: E402
 
 TARGET_HZ = 150e6
 DRIVE_HZ = 1.171875e6
@@ -43,9 +42,14 @@ Xgm vdd 0 inp inn gm_out ib_gm ola_gm
 Vgm_out gm_out ctrl 0
 Xidac vdd 0 ib_idac code5 code4 code3 code2 code1 code0 half idac_out ola_idac
 Vidac_out ctrl idac_out 0
-Xcco vdd 0 ctrl clk ola_cco
+Xcco vdd 0 ctrl clk ph0 ph1 ph2 ph3 ph4 ph5 ola_cco
 Xclkbuf clk 0 0 vdd vdd cclk sky130_fd_sc_hd__clkbuf_4
 Ccclk cclk 0 25f
+
+* capture, held idle, on ctrl and the taps
+Xcapture vdd 0 ctrl ph1 ph3 ph5 clk 0 0 0
++ cap_b0_p1 cap_b0_p3 cap_b0_p5 cap_b1_p1 cap_b1_p3 cap_b1_p5 cap_b2_p1 cap_b2_p3 cap_b2_p5
++ cap_b3_p1 cap_b3_p3 cap_b3_p5 cap_tr cap_tf cap_parity ola_capture
 
 * estimated wire loads
 Cw_inp inp 0 10f
@@ -54,6 +58,12 @@ Cw_ctrl ctrl 0 10f
 Cw_ibgm ib_gm 0 10f
 Cw_ibidac ib_idac 0 10f
 Cw_clk clk 0 10f
+Cw_ph0 ph0 0 5f
+Cw_ph1 ph1 0 5f
+Cw_ph2 ph2 0 5f
+Cw_ph3 ph3 0 5f
+Cw_ph4 ph4 0 5f
+Cw_ph5 ph5 0 5f
 Cw_code5 code5 0 10f
 Cw_code4 code4 0 10f
 Cw_code3 code3 0 10f
@@ -271,11 +281,7 @@ def small_signal(folder, header, netlist, vdd, code):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / "bench_cells.spice").write_text(kit.kit_subcircuits(BENCH_CELLS, kit.defined_subcircuits(netlist)))
+    folder, header, netlist, vdd = kit.command_bench(BENCH_CELLS)
 
     # Start the reference and tabulate the control current against code
     ib_gm_v = started_reference(folder, header, netlist, vdd)
@@ -319,6 +325,7 @@ def main():
     for name in OPERATING_POINT:
         print(f"{name} = {found[name]:.5g}")
     print(f"gain_mhz_per_mv = {gain:.4f}")
+    print(f"steps_times_gain = {capture.STEPS * gain:.3f}")
     print(f"lag_deg = {found['lag_deg']:.5f}")
 
 

@@ -6,41 +6,71 @@ module ola_counter_model (
     input  logic       up,
     input  logic       en,
     input  logic       sat,
+    input  logic       skip,
     input  logic       rst_n,
     input  logic       strobe,
-    output logic [6:0] count,
-    output logic       msb
+    output logic [7:0] count,
+    output logic [7:0] word,
+    output logic       up_first
 );
 
-    logic up_first, up_sync, en_first, en_sync;
-    logic count_enable;
+    logic up_sync;
+    logic strobe_first, strobe_sync, strobe_delayed;
+    logic skip_first, skip_sync, skip_delayed;
+    logic take, mask, run, latch, count_enable;
 
-    // Synchronise direction and enable, cleared with the counter
+    // Synchronise the controls, cleared with the counter
+    // The enable is read only at take, and the sequencer holds it steady around the strobe.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            up_first <= 1'b0;
-            up_sync  <= 1'b0;
-            en_first <= 1'b0;
-            en_sync  <= 1'b0;
+            up_first       <= 1'b0;
+            up_sync        <= 1'b0;
+            strobe_first   <= 1'b0;
+            strobe_sync    <= 1'b0;
+            strobe_delayed <= 1'b0;
+            skip_first     <= 1'b0;
+            skip_sync      <= 1'b0;
+            skip_delayed   <= 1'b0;
         end else begin
-            up_first <= up;
-            up_sync  <= up_first;
-            en_first <= en;
-            en_sync  <= en_first;
+            up_first       <= up;
+            up_sync        <= up_first;
+            strobe_first   <= strobe;
+            strobe_sync    <= strobe_first;
+            strobe_delayed <= strobe_sync;
+            skip_first     <= skip;
+            skip_sync      <= skip_first;
+            skip_delayed   <= skip_sync;
+        end
+    end
+
+    // Take one cycle after the strobe rises and mask one edge after each skip change
+    assign take = strobe_sync && !strobe_delayed;
+    assign mask = skip_sync ^ skip_delayed;
+
+    // Load run from the enable and open the word latch at the edge that ends take
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run   <= 1'b0;
+            latch <= 1'b0;
+        end else begin
+            if (take) run <= en;
+            latch <= take;
         end
     end
 
     // Count, stopping at 64 while sat is high
-    assign count_enable = en_sync && !(sat && count[6]);
+    assign count_enable = run && !(sat && count[6]) && !mask;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             count <= '0;
         else if (count_enable)
-            count <= up_sync ? count + 7'd1 : count - 7'd1;
+            count <= up_sync ? count + 8'd1 : count - 8'd1;
     end
 
-    // Latch the MSB on the strobe, with no reset
-    always_ff @(posedge strobe) msb <= count[6];
+    // Take the word on the falling edge, with no reset
+    always_ff @(negedge clk) begin
+        if (latch) word <= count;
+    end
 
 endmodule

@@ -8,29 +8,32 @@ module ola_search_cosim (
     output logic [9:0] dout
 );
 
-    logic        msb;
-    logic [14:0] sequencer_out;
+    logic [7:0]  word;
+    logic [16:0] sequencer_out;
 
-    // Feed the sequencer the counter's MSB in place of the bridged one
+    // Feed the sequencer the counter model's word in place of bridged inputs
+    // The search deck has no capture, so its code inputs are held at zero.
     ola_sequencer_cosim sequencer (
-        .din  ({din[9:1], msb}),
+        .din  ({din[9:1], word, 15'd0}),
         .dout (sequencer_out)
     );
 
     // Send out drive, idac[5:0], half, trim_error and busy
     // The counter's controls stay inside the model.
-    assign dout = {sequencer_out[14], sequencer_out[8:0]};
+    assign dout = {sequencer_out[16], sequencer_out[8:0]};
 
     // Clock the counter from the CCO through its clock buffer
     ola_counter_model counter (
-        .clk    (din[0]),
-        .up     (sequencer_out[13]),
-        .en     (sequencer_out[12]),
-        .sat    (sequencer_out[11]),
-        .rst_n  (sequencer_out[10]),
-        .strobe (sequencer_out[9]),
-        .count  (),
-        .msb    (msb)
+        .clk      (din[0]),
+        .up       (sequencer_out[15]),
+        .en       (sequencer_out[14]),
+        .sat      (sequencer_out[13]),
+        .skip     (sequencer_out[10]),
+        .rst_n    (sequencer_out[12]),
+        .strobe   (sequencer_out[11]),
+        .count    (),
+        .word     (word),
+        .up_first ()
     );
 
 endmodule

@@ -28,10 +28,15 @@ Xheat drive 0 0 vddh vddh heater sky130_fd_sc_hd__buf_8
 Xetf heater 0 etfp etfn etf amp={etf_amp} tk=300.15
 
 * Drive the counter's clock buffer from the core
-Xcore vdda 0 etfp etfn idac5 idac4 idac3 idac2 idac1 idac0 half cco ola_core
+Xcore vdda 0 etfp etfn idac5 idac4 idac3 idac2 idac1 idac0 half cco ph0 ph1 ph2 ph3 ph4 ph5 ctrl ola_core
 Xclkbuf cco 0 0 vdda vdda cclk sky130_fd_sc_hd__clkbuf_4
 Cw_cco cco 0 10f
 Cw_cclk cclk 0 10f
+
+* Load ph1, ph3 and ph5 with the capture's gates, held idle
+Xphase1 ph1 0 0 0 vdda vdda idle1 sky130_fd_sc_hd__nand2_1
+Xphase3 ph3 0 0 0 vdda vdda idle3 sky130_fd_sc_hd__nand2_1
+Xphase5 ph5 0 0 0 vdda vdda idle5 sky130_fd_sc_hd__nand2_1
 
 * Load the status outputs
 Cterr trim_error 0 5f
@@ -55,8 +60,8 @@ save v(cco) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim
 * Run the search with a 300 ps step
 * Against a 5 ps step, bypass, trtol 7 and this step read the CCO about 0.7% slow, on the
 * trials and the result alike.
-echo "search bench: transient to 7.3 us"
-tran 300p 7.3u
+echo "search bench: transient to 7.9 us"
+tran 300p 7.9u
 write search.raw
 .endc
 .end

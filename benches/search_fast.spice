@@ -14,7 +14,7 @@ Trim search with the CCO forced fast
 .include $ROOT/benches/whole.spice
 
 * Pull 60 uA more from ctrl, so the CCO runs above 300 MHz even at code 0
-Ifast xro.xcore.ctrl 0 dc 0 pwl(0 0 1u 60u)
+Ifast xro.ctrl 0 dc 0 pwl(0 0 1u 60u)
 
 * Select a trim-only conversion
 Vmode mode 0 0
@@ -26,9 +26,9 @@ Vpt0 pt0 0 0
 
 .control
 set num_threads=1
-save v(xro.clk) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
-echo "search_fast bench: transient to 7.3 us"
-tran 100p 7.3u
+save v(xro.clk) v(strobe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
+echo "search_fast bench: transient to 7.9 us"
+tran 100p 7.9u
 write search_fast.raw
 .endc
 .end

@@ -8,8 +8,9 @@ module sequencer_reset_tb;
     logic       start;
     logic       mode;
     logic [4:0] phase_test;
-    logic       msb;
-    logic       drive, up, en, sat, cnt_rst_n, strobe, half, trim_error, busy;
+    logic [7:0] word;
+    logic [14:0] fine;
+    logic       drive, up, en, sat, cnt_rst_n, strobe, skip, window, half, trim_error, busy;
     logic [5:0] idac;
 
     ola_sequencer dut (.*);
@@ -19,11 +20,11 @@ module sequencer_reset_tb;
 
     // Count every output bit that is unknown
     function automatic integer unknown_bits();
-        logic [15:0] outputs;
+        logic [17:0] outputs;
         integer count;
-        outputs = {drive, up, en, sat, cnt_rst_n, strobe, idac, half, trim_error, busy};
+        outputs = {drive, up, en, sat, cnt_rst_n, strobe, skip, window, idac, half, trim_error, busy};
         count = 0;
-        for (int i = 0; i < 16; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+        for (int i = 0; i < 18; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         return count;
     endfunction
 
@@ -34,7 +35,8 @@ module sequencer_reset_tb;
         start = 1'bx;
         mode = 1'bx;
         phase_test = 'x;
-        msb = 1'bx;
+        word = 'x;
+        fine = 'x;
         repeat (3) @(posedge clk);
         #1000;
         worst = unknown_bits();
@@ -42,7 +44,8 @@ module sequencer_reset_tb;
         start = 1'b1;
         mode = 1'b1;
         phase_test = 5'd4;
-        msb = 1'b0;
+        word = 8'd0;
+        fine = 15'd0;
         rst_n = 1'b1;
 
         // Run a whole search and part of the test, checking every clock

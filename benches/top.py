@@ -7,23 +7,33 @@ import subprocess
 import sys
 import time as clock
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ola import bench, kit, whole  # noqa: E402
+from ola import bench, capture, kit, measure, whole  # noqa: E402
 
 ETF_AMP = "10m"
 PHASE_CODES = (4, 12)
 EXPECTED_SIGNS = (1, -1)
 SWITCH_TIME = 10.0e-6
-STOP_TIME = 16.2e-6
+STOP_TIME = 17.1e-6
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8")
 
+COUNTER_BITS = 8
+COUNT_ENABLE = "v(xro.xcounter.ce)"
+COUNTER_CLOCK = "v(xro.xcounter.cclk)"
+
+# Read the capture when the sequencer registers it, 6 clocks after each change
+FINE_READ = 6 * bench.CLOCK_PERIOD
+
 SAVED = [
-    "v(vdda)", "i(vdda)", "v(xro.clk)", "v(xro.xcounter.cclk)", "v(xro.xcounter.en_s)",
-    "v(xro.xcounter.up_s)", "v(up)", "v(en)", "v(half)", "v(trim_error)",
+    "v(vdda)", "i(vdda)", "v(xro.clk)", "v(xro.xcounter.cclk)", COUNT_ENABLE,
+    "v(xro.xcounter.up_s)", "v(up)", "v(en)", "v(strobe)", "v(half)", "v(trim_error)",
     "v(idac5)", "v(idac4)", "v(idac3)", "v(idac2)", "v(idac1)", "v(idac0)",
-    "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(q4)", "v(q5)", "v(q6)", "v(xro.xcore.ctrl)",
+    *(f"v(w{bit})" for bit in range(COUNTER_BITS)), "v(xro.ctrl)", "v(up_s1)", "v(window)",
+    *(f"v({name})" for name in capture.OUTPUTS),
 ]
 
 
@@ -34,9 +44,6 @@ def phase_source(bit, first, second, vdd):
 
 
 def write_deck(folder, header, netlist, vdd):
-    # Copy the kit cells that the bench adds
-    (folder / "bench_cells.spice").write_text(kit.kit_subcircuits(BENCH_CELLS, kit.defined_subcircuits(netlist)))
-
     # Include the readout and its sequencer
     lines = [
         "Whole readout, fixed phase at 22.5 and 67.5 degrees",
@@ -92,13 +99,30 @@ def run_ngspice(deck, folder):
           f"{children.children_user + children.children_system:.0f} s CPU", flush=True)
 
 
+def captured(run, window, total):
+    """Captured total of one window, its total resolved over the counted edges, and each change's error."""
+    start, stop = window
+    changes = bench.direction_changes(run, start, stop)
+    values = []
+    for change in changes:
+        at = change.time + FINE_READ
+        bench.require_run_until(run, at, "the capture is read")
+        bits = {name: int(run.levels(f"v({name})", [at])[0]) for name in capture.OUTPUTS}
+        values.append(capture.decode(bits)[1])
+    resolved = bench.edge_resolved_total(run, changes, start - 10 * bench.CLOCK_PERIOD,
+                                         stop + 20 * bench.CLOCK_PERIOD, COUNTER_CLOCK, COUNT_ENABLE)
+    true = bench.catching_fractions(run, changes, COUNTER_CLOCK, "v(up_s1)")
+    offsets = [value - fraction for value, fraction in zip(values, true)]
+    return bench.captured_total(total, changes, values), resolved, offsets
+
+
 def analyse(path):
     """Figures of the top bench from its raw file."""
     with bench.stopping():
         run = whole.Run(path)
 
-        # Find the counting windows from the enable at the counter's input
-        windows = bench.counting_windows(run, run.only_edge("v(half)"), len(PHASE_CODES))
+        # Find the counting windows from the strobes that start and stop the count
+        windows = bench.counting_windows(run, run.only_edge("v(half)"), len(PHASE_CODES), strobe="v(strobe)")
         bench.check_windows(windows)
 
         # Read the search result and the CCO frequency over the two frames before counting
@@ -106,11 +130,20 @@ def analyse(path):
         trim = bench.trim_state(run, first, first - 128 * bench.CLOCK_PERIOD, first, "v(xro.clk)")
 
         # Total the windows at the two phases
-        totals = [bench.window_total(run, start, stop) for start, stop in windows]
+        totals = [bench.window_total(run, start, stop, bits=COUNTER_BITS, prefix="w", enable=COUNT_ENABLE)
+                  for start, stop in windows]
         (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = totals
         sign_errors = bench.sign_errors([window.total for window in totals], EXPECTED_SIGNS)
         count_errors = bench.count_errors([window.total for window in totals],
                                           [window.counted for window in totals])
+
+        # Add each change's captured fraction to the raw totals
+        # A capture code that no CCO phase can give leaves the captured figures out.
+        try:
+            captures = [captured(run, window, window_total.total) for window, window_total in zip(windows, totals)]
+        except (capture.CaptureError, measure.MeasureError) as error:
+            print(f"capture not measured: {error}")
+            captures = None
 
         # Average the readout power while counting
         power = bench.mean_power(run, windows)
@@ -131,13 +164,22 @@ def analyse(path):
     print(f"counted_67 = {counted_b}")
     print(f"count_errors = {count_errors}")
     print(f"readout_power_mw = {power * 1e3:.5f}")
+    if captures is not None:
+        (captured_a, edge_a, offsets_a), (captured_b, edge_b, offsets_b) = captures
+        offsets = offsets_a + offsets_b
+        centre = float(np.median(offsets))
+        errors = [abs(captured_a - edge_a), abs(captured_b - edge_b)]
+        print(f"captured_22 = {captured_a:.4f}")
+        print(f"captured_67 = {captured_b:.4f}")
+        print(f"edge_resolved_22 = {edge_a:.4f}")
+        print(f"edge_resolved_67 = {edge_b:.4f}")
+        print(f"capture_offset_cycles = {centre:.4f}")
+        print(f"capture_spread_steps = {max(abs(value - centre) for value in offsets) * capture.STEPS:.3f}")
+        print(f"capture_error_steps = {max(errors) * capture.STEPS / 2:.3f}")
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = kit.command_bench(BENCH_CELLS)
     image = ROOT / "build/ola_sequencer_cosim.vvp"
     if not image.exists():
         raise SystemExit(f"{image} is missing: run make rtl first")

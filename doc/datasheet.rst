@@ -4,13 +4,16 @@ Phase readout datasheet
 The readout digitises the phase lag of an electro-thermal filter (ETF) heated at
 1.171875 MHz, 75 MHz divided by 64. The ETF's thermopile drives a gm stage, whose output current
 is summed with the current of a 6-bit IDAC into the control node of a three-stage
-current-starved ring oscillator (CCO). A 7-bit up/down counter of sky130_fd_sc_hd cells counts
+current-starved ring oscillator (CCO). An 8-bit up/down counter of sky130_fd_sc_hd cells counts
 the CCO's rising edges. Its direction follows a reference of phase Φ that is aligned to the drive
 frame, so over one drive period the CCO's mean frequency cancels and the count changes by an
 amount proportional to sin(φ − Φ), where φ is the lag of the CCO control current behind the
 drive. The counter is both demodulator and integrator, so the readout needs no analog
-demodulator or chopper. A kit flip-flop latches the counter's MSB once a frame for the
-sequencer.
+demodulator or chopper. The counter latches its whole word in the CCO's own clock domain at
+each strobe, and the sequencer reads the word. At each change of direction a phase capture
+samples the CCO's phases in four banks a quarter ring stage apart and measures, in 24 steps a
+cycle, the part of a CCO cycle that the counter counted the old way, and the sequencer registers
+its code 6 clocks later.
 
 Every figure below comes from schematic simulation in ngspice with the sky130A models, junction
 areas on every device and 10 fF of estimated wire capacitance on every net between blocks. No
@@ -26,12 +29,18 @@ A frame is one drive period of 64 clocks, so one clock is 5.625 degrees of phase
 driven high during clocks 32 to 63 of each frame. The reference for phase code k (0 to 16,
 Φ = 5.625k degrees) is high from clock 16 + k to clock 47 + k, and the counter counts up while
 it is high. Every reference is low during clocks 0 to 15, so each frame has exactly 32 up and 32
-down clocks, and a change of Φ at the frame boundary leaves the balance intact. The MSB is latched
-at clock 4.
+down clocks, and a change of Φ at the frame boundary leaves the balance intact. The strobe rises
+at clock 4 of each counting frame.
 
-The direction and enable reach the counter through two-flop synchronisers clocked by the CCO.
-Their delay is a fixed number of CCO edges, and the direction changes alternate in sign, so the
-delay cancels over a frame and adds no phase lag.
+The direction, enable, strobe and skip reach the counter through two-flop synchronisers clocked
+by the CCO. The direction's delay is a fixed number of CCO edges, and the direction changes
+alternate in sign, so the delay cancels over a frame and adds no phase lag. The counter counts
+only between strobes. At each synchronised strobe it latches its whole word on the next falling
+CCO edge and loads its count enable from the synchronised enable, so a count that starts at one
+strobe and stops at another is exactly the edges between them, and the word latched at the
+strobe that starts a count is zero. Each strobe lasts 3 clocks, more than a CCO period at
+30 MHz, and the word is read at least 12 clocks after its strobe rises. Each change of level of
+skip masks exactly one CCO edge.
 
 A conversion runs these steps:
 
@@ -47,9 +56,10 @@ A conversion runs these steps:
      - toggled at 37.5 MHz, same mean power
      - held in reset
    * - Search
-     - 6 steps of 40 clocks
+     - 6 steps of 48 clocks
      - toggled
-     - reset, counts up for 32 clocks, saturates at 64, bit 6 latched
+     - reset, counts up for 32 clocks between two strobes, saturates at 64, word read 13 clocks
+       after the second strobe
    * - Settle
      - rest of the frame and 2 frames
      - drive
@@ -57,16 +67,20 @@ A conversion runs these steps:
    * - Fixed phase (test)
      - 4 frames, then 1 held frame, repeated
      - drive
-     - released while held, counts, read while held
+     - released while held, counts from the strobe at clock 4 of the first frame to the one at
+       clock 4 of the held frame, read while held
 
 Each search step sets one IDAC bit, MSB first, and counts CCO edges for 32 clocks. A count of 64
-or more means the CCO runs above 150 MHz, and the bit is cleared again. A search that ends at
-code 0 with bit 6 set, or at code 63 with bit 6 clear, raises trim_error. The heater keeps its
+or more (bit 6 of the word) means the CCO runs above 150 MHz, and the bit is cleared again. A
+search that ends at code 0 with bit 6 set, or at code 63 with bit 6 clear, raises trim_error. The heater keeps its
 mean power during the search, so the IDAC also absorbs the ETF's DC output and the gm stage's
 offset. After the search the half-LSB cell centres the remaining error.
 
-The coarse and fine conversions with frame-wise IDAC dither are not built yet. In this release
-mode 0 runs the trim alone and mode 1 runs the fixed-phase test after the trim.
+The sequencer raises window from 2 clocks before to 8 clocks after each change of the reference
+in the fixed-phase test, for the phase capture, which is not built yet. It holds skip low in the
+search and the test. The coarse and fine conversions with frame-wise IDAC dither are not built
+yet. In this release mode 0 runs the trim alone and mode 1 runs the fixed-phase test after the
+trim.
 
 Interfaces
 ----------
@@ -88,18 +102,34 @@ ola_readout, the analog core with the counter:
    * - code5 to code0, half
      - input
      - IDAC code and half-LSB cell, high steers current into the CCO
-   * - up, en, sat, rst_n
+   * - up, en, sat, skip, rst_n
      - input
-     - counter direction, enable, saturation at 64 and asynchronous clear
+     - counter direction, enable, saturation at 64, one masked edge for each change of level,
+       asynchronous clear
    * - strobe
      - input
-     - MSB latch clock
-   * - q0 to q6
+     - starts or stops the count and latches the word
+   * - q0 to q7
      - output
      - counter state, two's complement
-   * - msb
+   * - w0 to w7
      - output
-     - latched MSB
+     - word latched at the last strobe, two's complement
+   * - up_s1
+     - output
+     - the direction's first synchroniser flop, which the phase capture reads
+   * - window
+     - input
+     - runs the capture's phase gates and toggles around each change of direction
+   * - b0_p1 to b3_p5
+     - output
+     - ph1, ph3 and ph5 as each of the capture's four banks sampled them at the last change
+   * - tr, tf
+     - output
+     - the rising-edge and falling-edge toggles as bank 0 sampled them
+   * - parity
+     - output
+     - the falling-edge toggle just after the edge at which the counter took the change
 
 ola_sequencer (rtl/ola_sequencer.sv), clocked at 75 MHz:
 
@@ -118,15 +148,21 @@ ola_sequencer (rtl/ola_sequencer.sv), clocked at 75 MHz:
    * - phase_test[4:0]
      - input
      - phase code of the fixed-phase test, clipped to 16
-   * - msb
+   * - word[7:0]
      - input
-     - latched counter MSB
+     - the counter's latched word
+   * - fine[14:0]
+     - input
+     - the capture's outputs, registered 6 clocks after each change of direction
    * - drive
      - output
      - heater drive
-   * - up, en, sat, cnt_rst_n, strobe
+   * - up, en, sat, skip, cnt_rst_n, strobe
      - output
      - counter controls
+   * - window
+     - output
+     - high around each change of the reference, for the phase capture
    * - idac[5:0], half
      - output
      - IDAC code and half-LSB cell
@@ -158,10 +194,11 @@ Blocks
        tt (gm bench, run outside sign-off on commit 910a57b)
    * - ola_cco
      - pfet_01v8_lvt control diode of 2.4/0.42 um mirrored 1:2 into three current-starved
-       stages of lvt inverters with 1.25 x 1.25 um MIM load capacitors, two-inverter output buffer
-     - 150 MHz at 16.4 uA, 8.4 MHz/uA, 300 MHz at 34.9 uA, 76 uW at 150 MHz, ctrl at 1.12 V,
-       ctrl pole 0.37 degrees at 1.17 MHz with 70 fF on ctrl (cco bench, tt); 150 MHz at 16.1 to
-       18.1 uA over the five corners (cco bench, commit 910a57b)
+       stages of lvt inverters with 1 x 1 um MIM load capacitors; an lvt tap on every ring node,
+       sharpened and split into true and complement phases (ph0 to ph5) through matched stages,
+       and a two-inverter clock buffer behind the third tap
+     - 150 MHz at 16.74 uA and 8.27 MHz/uA at tt, with the idle capture on ctrl and the taps;
+       150 MHz at 15.67 uA (ss_cold) to 19.14 uA (ff_hot) over the corners (lag bench, schematic)
    * - ola_idac
      - 63 unit nfet_01v8 sources of 0.6/8 um in binary groups, a half-LSB cell of two units in
        series and 10 dummies, in a 9 by 9 array with the 4 reference units and 2 units that feed
@@ -172,25 +209,42 @@ Blocks
        from ola_bias with ctrl held 0.65 V below vdd; LSB 0.567 uA at ss_cold and 1.11 uA at
        ff_hot; worst DNL 0.011 LSB (idac bench, tt, ss_cold and ff_hot, commit 910a57b)
    * - ola_counter
-     - seven dfrtp toggle flops with a two-level carry look-ahead, two-flop synchronisers on up
-       and en, saturation at 64, dfxtp MSB latch
-     - counts 30 up and down and saturates at 64 at 400 MHz at every corner (counter bench)
+     - a clock gate that stops the counter while it is held in reset, eight dfrtp toggle flops
+       with a two-level carry look-ahead, two-flop synchronisers on up, strobe and skip,
+       saturation at 64, a count enable loaded from en at each synchronised strobe (the
+       sequencer holds en steady around the strobe), eight dfxtp word flops on a gated
+       falling-edge clock
+     - counts 30 up and down and saturates at 64 at 400 MHz; masks one edge for each of six
+       changes of skip, latches a first word of 0 and six coherent words while running at
+       240 MHz, at every corner (counter bench, schematic)
+   * - ola_capture
+     - a pulse at each change of up, four banks of hand-made NMOS-switch latches on ph1, ph3 and
+       ph5 closed a quarter ring stage apart by copies of the ring's stage (bank K carries K more
+       MIM units), biased from a copy of ctrl that puts one small gate on ctrl; two toggles on
+       the CCO's clock and a parity latch that holds one just after the counter's catching edge;
+       phase gates and toggles run only while window is high; 275 transistors
+     - 23 steps at 150 MHz and 19 at 240 MHz at tt with a DNL of 0.56 step at 150 MHz and no
+       consistency error; the ss corners do not decode, and ff_cold and ff_hot have 9 and 15
+       changes off by more than a step (capture bench, every corner, schematic)
 
 The lag from the 20 kOhm source to the CCO control current, at each corner's search code with
-the ETF's DC, is 0.837 to 0.937 degrees over the corners, a spread of 0.100 degrees (lag bench,
-commit 910a57b). The pair's drain-source voltage is at least 0.143 V, at ss_cold, and ctrl sits
-at least 0.501 V below vdd, at ff_hot. The IDAC covers, at every corner, the codes needed from a
-1 mV ETF with 4 sigma of gm offset one way to the 10 mV test's DC with 4 sigma the other way:
-5.57 (ff_hot) to 56.10 (ss_cold), within the 4 to 59 that leave room for the conversion's dither.
+the ETF's DC and with the capture's taps, gates and bias leg on the CCO, is 0.835 to 0.944
+degrees over the corners, a spread of 0.109 degrees. The pair's drain-source voltage is at least
+0.143 V, at ss_cold, and ctrl sits at least 0.523 V below vdd, at ff_hot. The IDAC covers, at
+every corner, the codes needed from a 1 mV ETF with 4 sigma of gm offset one way to the 10 mV
+test's DC with 4 sigma the other way: 7.25 (ff_hot) to 55.32 (ss_cold), within the 4 to 59 that
+leave room for the conversion's dither. These figures come from the lag bench at every corner
+(schematic), in the sign-off run of this commit's tree.
 
 Whole circuit
 -------------
 
-The top bench runs the whole readout on transistors, with the sequencer in d_cosim and the bench
-ETF at 10 mV and 45 degrees: the search, the settle frames, then four frames at 22.5 degrees, a
-held frame, four frames at 67.5 degrees and a held frame. It reads the raw counter totals in the
-held frames, counts the CCO's edges in the waveform as the synchronised direction and enable
-gate them, and resolves both totals to fractions of a CCO cycle.
+The top bench runs the whole readout on transistors, counter and capture included, with the
+sequencer in d_cosim and the bench ETF at 10 mV and 45 degrees: the search, the settle frames,
+then four frames at 22.5 degrees, a held frame, four frames at 67.5 degrees and a held frame. It
+reads the raw counter totals in the held frames, counts the CCO's edges in the waveform as the
+synchronised direction and count enable gate them, resolves both totals to fractions of a CCO
+cycle, and adds the captured fraction of each change to the raw totals.
 
 .. list-table::
    :header-rows: 1
@@ -198,59 +252,69 @@ gate them, and resolves both totals to fractions of a CCO cycle.
    * - Corner
      - Search code
      - CCO from 150 MHz
-     - Totals at 22.5 and 67.5 degrees
+     - Raw totals
      - Resolved totals
+     - Captured totals
      - Readout power
    * - tt
-     - 35
-     - −1.22%
-     - 57, −42
-     - 55.14, −42.70
-     - 0.365 mW
+     - 36
+     - +0.20%
+     - 56, −41
+     - 54.41, −42.01
+     - 54.50, −42.17
+     - 0.496 mW
    * - ss_cold
-     - 43
-     - −0.83%
-     - 46, −37
-     - 46.82, −36.06
-     - 0.254 mW
+     - 42
+     - −2.54%
+     - 48, −36
+     - 48.20, −36.29
+     - no decode
+     - 0.338 mW
    * - ss_hot
      - 34
-     - +0.53%
-     - 40, −33
-     - 42.04, −31.75
-     - 0.324 mW
+     - +0.73%
+     - 44, −36
+     - 42.38, −32.38
+     - no decode
+     - 0.423 mW
    * - ff_cold
-     - 34
-     - +0.84%
-     - 60, −48
-     - 61.81, −49.14
-     - 0.472 mW
+     - 35
+     - −0.65%
+     - 61, −47
+     - 60.25, −46.43
+     - 59.50, −46.92
+     - 0.647 mW
    * - ff_hot
-     - 26
-     - +3.26%
-     - 52, −39
-     - 49.05, −38.27
-     - 0.617 mW
+     - 27
+     - +2.02%
+     - 48, −39
+     - 47.52, −37.04
+     - 47.75, −38.25
+     - 0.846 mW
+
+The captured totals miss the totals over the counted edges (55.12 and −41.39 at tt) by 9.3 to 9.7
+capture steps where they decode, against the 8 that one step per change would allow.
 
 With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 602 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
-(search_fast bench, tt, run outside CI on commit 910a57b, with the transistor counter).
+(search_fast bench, tt, run outside CI on commit 910a57b with the 7-bit counter; it has not
+been run with the 8-bit counter and the capture).
 
-With a 1 mV ETF the search leaves the CCO within −2.57% (ff_hot) and −0.18% (ss_hot) of
-150 MHz at the five corners, within −3.04% and +0.03% over 12 mismatch samples at tt, and within
-−2.52% and +0.96% over 12 samples each at ss_cold and ff_hot (search bench, counter model). The
-figures of this section come from `signoff sim` runs of commit 910a57b.
+With a 1 mV ETF the search leaves the CCO within −2.68% (ff_cold) and +0.61% (ss_hot) of
+150 MHz at the five corners, within −2.31% and +0.92% over 12 mismatch samples at tt, and within
+−3.38% and +0.92% over 12 samples each at ss_cold and ff_hot (search bench, counter model). The
+figures of this section come from the sign-off run of this commit's tree.
 
 Limitations
 -----------
 
-At ff_cold the total at 22.5 degrees reaches 60 counts, close to the 7-bit counter's limit of
-63. At ff_hot the readout draws 0.617 mW, above the 0.6 mW that the specification sets at tt.
-The edge counter alone cannot reach the 0.1-degree zoom error at 1 mV, and the sub-cycle capture
-of the CCO's phase is still to come. The front end's gain K runs from 4.86 MHz/mV (ss_hot) to
-7.51 MHz/mV (ff_cold) without the capture's taps. The IDAC's unit current follows the reference
-over the corners, so the LSB in CCO frequency is largest at ff_hot, and that sets how large K
-can be made before the codes needed leave the range of 4 to 59.
+The capture does not yet give 24 even steps at every corner: its bank spacing follows the MIM
+corner and the CCO's frequency, so the ss corners do not decode and the ff corners misread a
+sector at some phases. With four banks, N × K is 116 to 176 MHz/mV over the corners, against the
+160 that the zoom error needs. At ff_cold and ff_hot the readout draws 0.647 and 0.846 mW, above
+the 0.6 mW that the specification sets at tt, where it draws 0.496 mW. The IDAC's unit current
+follows the reference over the corners, so the LSB in CCO frequency is largest at ff_hot, and
+that sets how large K can be made before the codes needed leave the range of 4 to 59.
 
 Bench ETF
 ---------

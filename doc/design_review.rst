@@ -168,9 +168,12 @@ Second review
 Reviews of the phase capture and the word decision
 --------------------------------------------------
 
-These cases were found in the plan of the phase capture and of the conversion's decision. None
-of their parts is built yet, so none has its covering run. Each is listed in signoff/pending
-under the capture or the conversion.
+These cases were found in the plan of the phase capture and of the conversion's decision. The
+8-bit counter with skip and its word latch is built, and its bench covers its part of C2, C6 and
+C8. The capture is built and in the whole circuit, but its steps do not yet meet their DNL at
+every corner, and its rows stand in signoff/pending with their figures. The loop and the model
+are not built yet, and what they cover is listed in signoff/pending under the conversion and
+the model.
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +190,17 @@ under the capture or the conversion.
      - blocker
      - An 8-bit counter, and N times the least K over the corners at least 160 MHz/mV, with K
        taken with the taps loaded and the DNL within a quarter step.
-     - The lag bench prints K at every corner (4.86 to 7.51 MHz/mV, schematic, without taps).
-       Capture bench, 8-bit counter and model: to come.
+     - The lag bench prints K with the taps and the idle capture on the CCO, and N times K, at
+       every corner (own row capture_steps_times_gain: 116 at ss_hot to 176 at ff_cold, so not
+       met). The capture bench holds the DNL (own row capture_dnl, not met). The 8-bit counter is
+       in the top bench. Model: to come.
    * - C2
      - A one-clock skip pulse masks two edges.
      - blocker
      - Skip is a toggle, one masked edge for each change, changes at least 2 clocks apart.
-     - Counter bench with skip, sequencer bench: to come.
+     - Counter bench at every corner: six changes of skip mask six edges (own row counter_skip).
+       The sequencer holds skip low in the search and the test, which its RTL test checks.
+       Sequencer bench: to come.
    * - C3
      - Skip in the wrong window runs away or adds two counts.
      - blocker
@@ -205,20 +212,27 @@ under the capture or the conversion.
      - major
      - Banks clocked by the direction change and by replica-delayed copies, with the cycle's
        parity from two toggle flops.
-     - Capture bench at every corner and at the 10 mV peak frequency: to come.
+     - Capture bench at every corner at 150 and 240 MHz, with a change within 5 ps of a
+       counter-clock edge: consistency (own row capture_consistency) and steps (capture_steps,
+       capture_dnl). The top bench holds the captured totals against the waveform (own row
+       capture_totals). Where these are not met, they stand in signoff/pending.
    * - C5
      - The capture adds devices to a CI that is already near its budget.
      - major
      - The capture's flops idle between changes, its buffers run only while window is high, and
        the search deck leaves the capture out. The rate is measured on a 2 us run before N is
        chosen.
-     - The README's CPU time per bench: to come with the capture.
+     - The README's CPU time per bench and the sign-off's wall time. The whole circuit's cost
+       follows its transistor count, idle or not, and the sign-off now takes about twice the
+       200 CPU-minutes that the project allows, which stands in signoff/pending.
    * - C6
      - A decision on the counter's sign alone carries the capture's remainder into the result.
      - blocker
      - The whole word is latched in the CCO domain at the strobe, and the decision takes the
        word less the sum.
-     - Counter bench (word latch), sequencer bench, model: to come.
+     - Counter bench at every corner: six words latched while the counter runs at 240 MHz equal
+       the counter and the edges since the start (own row counter_word). Sequencer bench and
+       model: to come.
    * - C7
      - A conversion that starts away from a decision instant carries a start-up transient.
      - major
@@ -229,7 +243,8 @@ under the capture or the conversion.
      - With separate synchronisers on the enable and the strobe, the first latched word reads −1.
      - major
      - The conversion's count enable comes from the strobe's own synchroniser.
-     - Counter bench (first word after release), sequencer bench, model: to come.
+     - Counter bench at every corner: the word latched at the strobe that starts a count after a
+       reset is 0 (own row counter_first_word). Sequencer bench and model: to come.
    * - C9
      - The sizing figures used a dither that the plan did not have.
      - major

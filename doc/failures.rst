@@ -165,7 +165,7 @@ bench again reads 0.415 us at tt.
 
 8-bit counter too slow to simulate in the whole circuit
 -------------------------------------------------------
-The 8-bit counter with skip, a strobe synchroniser and a word latch (the next part, not yet in
+The 8-bit counter with skip, a strobe synchroniser and a word latch (at that time not yet in
 the whole circuit) clocks 20 flops and a three-buffer clock tree where the 7-bit counter clocked
 11 flops behind one buffer. In the top bench at tt it counted exactly (totals 56 and −42, equal
 to the edges in the waveform) but took 2749 s of CPU against 1420 to 1601 s for the 7-bit counter
@@ -174,3 +174,73 @@ With device bypass the counter bench alone fell from about 5 to 2.8 CPU-minutes 
 top runs at that rate would take 229 CPU-minutes, above the 200 that the whole sign-off may
 take, so the counter waits for a cheaper whole-circuit bench or for clock gating of its idle
 flops (runs on a working copy of commit d1ae51b).
+
+Longer steps for the whole-circuit bench
+----------------------------------------
+To bring the top bench's CPU time down, its maximum step was raised from 100 ps. At 250 ps one
+edge was counted wrongly at tt (count_errors 1). At 200 ps the counter counted exactly, but the
+search landed on code 36 instead of 35, the resolved totals moved from 55.44 and −42.70 to 57.74
+and −45.79, and the CPU time fell by only 17% (2269 s against the 100 ps run's 2749 s), because
+each longer step took more Newton iterations (top bench at tt, schematic, working copy of commit
+d1ae51b with the 8-bit counter). The bench keeps its 100 ps step.
+
+Idle devices still cost simulation time
+---------------------------------------
+Gating the counter's clock while the counter is held in reset saved only 4% of the counter
+bench's CPU time (305 s against 318 s at tt, run one after the other under the same load).
+ngspice evaluates every transistor at the first Newton iteration of every time point, and device
+bypass can skip only the later iterations, so an idle flop costs about a third of a switching
+one. The whole circuit's CPU time therefore follows its transistor count. The gate stays,
+because it also stops the counter's clock power while the counter is held. The sequencer's input
+buffers in the whole-circuit benches were replaced by their gate capacitance (102 transistors
+fewer), and the capture was rebuilt with hand-made latches (272 transistors instead of about
+1000).
+
+Phase capture: first cuts
+-------------------------
+A capture with 32 kit flops, delay stages with MIM loads and a 20 ps step cost 3564 s of CPU in
+its bench at tt, with 14 and 19 changes on the wrong edge at 150 and 240 MHz. Its rebuild ran
+into these faults, each with its fix:
+
+- A long-L keeper (0.42/1 um) in the hand-made latch still beat the nand2_1 that writes it, so no
+  latch ever wrote. The keeper is now clocked.
+- A transmission-gate latch, whose NMOS and PMOS switch off at different times, gave sectors of
+  3.6 and 4.6 steps at 240 MHz. It was replaced by a lone NMOS switch, which passes a weak high
+  at ss_cold (below).
+- Ending the pulse with starved stages driven by up gave 40 to 50 ps between rising and falling
+  changes. The pulse now ends on bank 3's own chain (3 to 16 ps at tt).
+- A bank delay made of an NMOS-starved discharge drifted 11% against the CCO period between 150
+  and 240 MHz, and a two-stage NMOS-then-PMOS replica 16%. Copies of the ring's own stage drift
+  about 4%, and the banks use them.
+
+Two faults remain in the capture of this commit (capture bench, every corner, schematic). The
+bank spacing is set by MIM units while the ring's node is mostly gate capacitance, so the step
+between banks is about one step at tt, 1.3 steps at ss (high capacitors) and 0.6 to 0.8 at ff
+(low capacitors): the ss corners do not decode, and ff has a DNL of 1.1 to 1.5 steps. And with
+three phases a bank, half the sector boundaries are rising inputs of the latch and half
+falling, which gives sectors that alternate by about 10% at tt. At tt the capture has 24 steps,
+a DNL of 0.32 and 0.50 step at 150 and 240 MHz, and no consistency error.
+
+Capture's bias gates on ctrl
+----------------------------
+With the capture's eight starving PMOS and its bias leg on ctrl, about 11 um of gate at
+0.42 um length joined the CCO's own 6 um there, and the front end's lag rose from 0.876 to
+1.0025 degrees at tt, over the 1.0-degree limit (lag bench, tt, schematic, capture in the
+working copy). The capture now rebuilds a PMOS bias from its own NMOS copy, so ctrl carries one
+0.6/0.42 um gate of the capture, and the lag is 0.876 degrees at tt again. The banks, tuned on
+ctrl itself, then ran at slightly other currents: 23 steps at 150 MHz and 19 at 240 MHz at tt,
+against 24 and 24 before (capture bench, tt).
+
+Capture bank spacing over corners and frequency
+-----------------------------------------------
+A second version of the banks, not in this commit, set each bank step with copies of a ring
+node's whole load (a MIM unit and the gate area of the ring's next stage and tap) on a falling
+ring-stage copy, used transmission-gate latches with clocked keepers, and fed the phases through
+hand-made NAND gates of equal drive. It brought the bank spacing to about 1.04 steps at ss_cold
+and 0.89 at ff_hot at 150 MHz, against 1.2 to 1.4 and 0.5 to 0.6 before, with no consistency
+error. It still misses: the spacing grows by 8 to 12% from 150 to 240 MHz at every corner, so
+ss_cold at 240 MHz loses codes, and ff_hot reads a DNL of 0.51 and 0.72 step at 150 and 240 MHz
+(capture bench, ss_cold and ff_hot only, schematic). Its first stage still takes its PMOS gates
+from ctrl, which the lag cannot afford. Along the way, a transmission-gate latch with a weak
+static keeper stuck the kit NAND near 0.5 V at ss_cold, and an unstarved first stage left bank
+0's gate pulse below half the supply.

@@ -63,8 +63,12 @@ def trim_state(run, at, start, stop, cco):
 
 # Find the counting windows
 
-def counting_windows(run, after, count, enable="v(en)"):
-    """The first count enable pulses that begin after a time, as (start, stop) pairs."""
+def counting_windows(run, after, count, enable="v(en)", strobe=None):
+    """The first count enable pulses that begin after a time, as (start, stop) pairs.
+
+    With a strobe, each window runs from the first strobe after the enable rises to the first
+    strobe after it falls, as a counter that starts and stops at its strobes counts.
+    """
     rises = run.edges(enable, rising=True)
     falls = run.edges(enable, rising=False)
     rises = rises[rises > after]
@@ -77,7 +81,18 @@ def counting_windows(run, after, count, enable="v(en)"):
         if stop <= start:
             raise measure.MeasureError(
                 f"{enable} falls at {stop * 1e6:.4f} us before it rises at {start * 1e6:.4f} us")
-    return windows
+    if strobe is None:
+        return windows
+    strobes = run.edges(strobe, rising=True)
+    moved = []
+    for start, stop in windows:
+        first = strobes[strobes > start]
+        last = strobes[strobes > stop]
+        if first.size == 0 or last.size == 0 or first[0] >= stop:
+            raise measure.MeasureError(
+                f"no strobe inside the enable from {start * 1e6:.4f} us or after it ends")
+        moved.append((float(first[0]), float(last[0])))
+    return moved
 
 
 def check_windows(windows, clocks=WINDOW_CLOCKS, period=CLOCK_PERIOD):
@@ -107,7 +122,7 @@ def resolved_total(run, start, stop, direction="v(up)", cco="v(xro.clk)"):
     return measure.resolved_total(run.edges(cco), boundaries, np.where(upward, 1.0, -1.0))
 
 
-def counted_total(run, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.xcounter.en_s)",
+def counted_total(run, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.xcounter.ce)",
                   direction="v(xro.xcounter.up_s)"):
     """Counter-clock edges between start and stop as the counter counts them after its synchronisers."""
     require_run_until(run, stop, "the end of the counted span")
@@ -115,16 +130,17 @@ def counted_total(run, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.
                                      run.low, run.high, start, stop)
 
 
-def window_total(run, start, stop, bits=COUNTER_BITS, period=CLOCK_PERIOD):
+def window_total(run, start, stop, bits=COUNTER_BITS, period=CLOCK_PERIOD, prefix="q",
+                 enable="v(xro.xcounter.ce)"):
     """Raw counter total, resolved total and counted edges of one counting window.
 
     The counter is read 20 clocks after the window closes, and the edges are counted from
     10 clocks before it opens to that reading.
     """
     read_at = stop + 20 * period
-    total = counter_total(run, read_at, bits)
+    total = counter_total(run, read_at, bits, prefix)
     resolved = resolved_total(run, start, stop)
-    counted = counted_total(run, start - 10 * period, read_at)
+    counted = counted_total(run, start - 10 * period, read_at, enable=enable)
     return Totals(total, resolved, counted)
 
 
@@ -172,9 +188,81 @@ def search_frame(run, period=CLOCK_PERIOD):
     return start, stop
 
 
-def strobe_counts(run, expected, bits=COUNTER_BITS, strobe="v(strobe)", prefix="q"):
-    """Strobe times and the unsigned counter word at each."""
+def strobe_counts(run, expected, bits=COUNTER_BITS, strobe="v(strobe)", prefix="q", delay=0.0):
+    """Strobe times and the unsigned counter word a delay after each."""
     strobes = run.edges(strobe)
     if strobes.size != expected:
         raise measure.MeasureError(f"expected {expected} search strobes, found {strobes.size}")
-    return strobes, [run.word(bit_names(prefix, bits), at) for at in strobes]
+    for at in strobes:
+        require_run_until(run, at + delay, "a word after its strobe is read")
+    return strobes, [run.word(bit_names(prefix, bits), at + delay) for at in strobes]
+
+
+# Compare the captured totals with the waveform
+
+Change = collections.namedtuple("Change", "time old_sign")
+
+
+def direction_changes(run, start, stop, direction="v(up)"):
+    """Changes of direction between two times, each with the sign of the direction before it."""
+    times = np.sort(np.concatenate([run.edges(direction, rising=True), run.edges(direction, rising=False)]))
+    times = times[(times > start) & (times < stop)]
+    if times.size == 0:
+        raise measure.MeasureError(f"no change of {direction} between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+    before = run.levels(direction, times - 0.5 * CLOCK_PERIOD)
+    return [Change(float(at), 1 if high else -1) for at, high in zip(times, before)]
+
+
+def counted_span(run, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.xcounter.ce)"):
+    """Indices of the first and last counter-clock edges that the counter counts between two times."""
+    require_run_until(run, stop, "the end of the counted span")
+    edges = run.edges(clock)
+    chosen = np.nonzero((edges > start) & (edges <= stop))[0]
+    chosen = chosen[chosen > 0]
+    if chosen.size == 0:
+        raise measure.MeasureError("no edges in the window")
+    counting = run.levels(enable, 0.5 * (edges[chosen - 1] + edges[chosen]))
+    counted = chosen[counting]
+    if counted.size == 0:
+        raise measure.MeasureError("the counter counts no edge in the window")
+    return edges, int(counted[0]), int(counted[-1])
+
+
+def edge_resolved_total(run, changes, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.xcounter.ce)"):
+    """Cycles over the edges that the counter counts, signed by the direction at its true changes.
+
+    This is what the counter would hold if it turned at each change itself, so a capture that
+    measures each turn exactly brings the raw total to it.
+    """
+    edges, first, last = counted_span(run, start, stop, clock, enable)
+    inside = [change for change in changes if edges[first - 1] < change.time < edges[last]]
+    if len(inside) != len(changes):
+        raise measure.MeasureError(f"{len(changes) - len(inside)} direction changes fall outside the counted edges")
+    boundaries = [edges[first - 1]] + [change.time for change in inside] + [edges[last]]
+    if not inside:
+        raise measure.MeasureError("no direction change to resolve the total around")
+    signs = [change.old_sign for change in inside] + [-inside[-1].old_sign]
+    return measure.resolved_total(edges, boundaries, signs)
+
+
+def catching_fractions(run, changes, clock="v(xro.xcounter.cclk)", caught="v(xro.xcounter.up_s1)"):
+    """theta(E) - theta(t) of each change, in cycles, from the clock edge that the synchroniser took it on."""
+    edges = run.edges(clock)
+    turns = np.sort(np.concatenate([run.edges(caught, rising=True), run.edges(caught, rising=False)]))
+    fractions = []
+    for change in changes:
+        after = turns[turns > change.time]
+        if after.size == 0:
+            raise measure.MeasureError(f"the synchroniser never takes the change at {change.time * 1e6:.4f} us")
+        catching = np.nonzero(edges < after[0])[0]
+        if catching.size == 0:
+            raise measure.MeasureError(f"no clock edge before the synchroniser turns at {after[0] * 1e6:.4f} us")
+        fractions.append(float(catching[-1] - measure.cycle_phase(edges, [change.time])[0]))
+    return fractions
+
+
+def captured_total(raw_total, changes, fractions):
+    """Raw counter total less the counts taken in the old direction at each change."""
+    if len(changes) != len(fractions):
+        raise measure.MeasureError(f"{len(fractions)} captured fractions for {len(changes)} changes")
+    return raw_total - 2.0 * sum(change.old_sign * fraction for change, fraction in zip(changes, fractions))

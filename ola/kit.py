@@ -1,5 +1,6 @@
 """Kit cells for command benches."""
 
+import collections
 import os
 import pathlib
 import re
@@ -24,3 +25,17 @@ def kit_subcircuits(names, defined, library=KIT_CELLS):
             raise SystemExit(f"kit cell {name} not found in {library}")
         blocks.append(match.group(0))
     return "\n".join(blocks) + "\n"
+
+
+Bench = collections.namedtuple("Bench", "folder header netlist vdd")
+
+
+def command_bench(cells):
+    """The run folder, netlists and supply that signoff gives a command bench, with its kit cells written."""
+    try:
+        bench = Bench(pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                      pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    (bench.folder / "bench_cells.spice").write_text(kit_subcircuits(cells, defined_subcircuits(bench.netlist)))
+    return bench

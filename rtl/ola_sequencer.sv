@@ -1,18 +1,23 @@
 // Phase readout sequencer
 
-module ola_sequencer (
+module ola_sequencer #(
+    parameter int FINE_BITS = 15
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       mode,
     input  logic [4:0] phase_test,
-    input  logic       msb,
+    input  logic [7:0] word,
+    input  logic [FINE_BITS-1:0] fine,
     output logic       drive,
     output logic       up,
     output logic       en,
     output logic       sat,
     output logic       cnt_rst_n,
     output logic       strobe,
+    output logic       skip,
+    output logic       window,
     output logic [5:0] idac,
     output logic       half,
     output logic       trim_error,
@@ -26,18 +31,30 @@ module ola_sequencer (
     localparam logic [2:0] COUNT     = 3'd4;
     localparam logic [2:0] HOLD      = 3'd5;
 
-    // Schedule the 40-clock search step
-    localparam logic [5:0] STEP_LAST     = 6'd39;
-    localparam logic [5:0] STEP_RELEASE  = 6'd2;
-    localparam logic [5:0] STEP_EN_ON    = 6'd4;
-    localparam logic [5:0] STEP_EN_OFF   = 6'd36;
-    localparam logic [5:0] STEP_STROBE   = 6'd38;
+    // Schedule the 48-clock search step
+    // The counter counts from the strobe at STEP_START to the one at STEP_STOP, and its word
+    // is read 13 clocks after the second, more than six CCO cycles at 30 MHz.
+    localparam logic [5:0] STEP_LAST     = 6'd47;
+    localparam logic [5:0] STEP_RELEASE  = 6'd1;
+    localparam logic [5:0] STEP_START    = 6'd2;
+    localparam logic [5:0] STEP_STOP     = 6'd34;
 
     // Schedule the frame events
     localparam logic [5:0] FRAME_STROBE  = 6'd4;
     localparam logic [5:0] HOLD_RESET    = 6'd40;
     localparam logic [5:0] HOLD_RELEASE  = 6'd48;
     localparam logic [5:0] RELEASE_CLOCK = 6'd56;
+
+    // Open the capture's window around each direction change
+    localparam logic [5:0] WINDOW_BEFORE = 6'd2;
+    localparam logic [5:0] WINDOW_AFTER  = 6'd8;
+
+    // Read the latched word this many clocks after its strobe
+    localparam logic [3:0] WORD_READ = 4'd12;
+
+    // Read the capture this many clocks after a change, inside the window
+    // The capture settles within three CCO cycles of the change, under 3 clocks at 75 MHz.
+    localparam logic [3:0] FINE_READ = 4'd6;
 
     logic [2:0] state;
     logic [5:0] frame_clock;
@@ -46,6 +63,12 @@ module ola_sequencer (
     logic [1:0] frames_left;
     logic [4:0] phase_code;
     logic [5:0] frame_clock_next;
+    logic [1:0] strobe_left;
+    logic [3:0] word_clock;
+    logic [7:0] word_held;
+    logic [3:0] fine_clock;
+    logic [FINE_BITS-1:0] fine_held;
+    logic       up_next;
 
     assign frame_clock_next = (state == IDLE) ? 6'd0 : frame_clock + 6'd1;
 
@@ -57,6 +80,25 @@ module ola_sequencer (
         last  = 7'd47 + {2'b00, code};
         return ({1'b0, clock} >= first) && ({1'b0, clock} <= last);
     endfunction
+
+    // Open the window from 2 clocks before to 8 clocks after a change of reference k
+    // The distance is taken modulo the frame, so the fall of k = 16 at clock 64 wraps to 0.
+    function automatic logic near_change(input logic [5:0] clock, input logic [4:0] code);
+        logic [5:0] to_rise;
+        logic [5:0] to_fall;
+        to_rise = clock - (6'd16 + {1'b0, code});
+        to_fall = clock - (6'd48 + {1'b0, code});
+        return (to_rise <= WINDOW_AFTER) || (to_rise > 6'd63 - WINDOW_BEFORE) ||
+               (to_fall <= WINDOW_AFTER) || (to_fall > 6'd63 - WINDOW_BEFORE);
+    endfunction
+
+    // Follow the reference of the phase code in a count
+    assign up_next = reference(frame_clock_next, phase_code);
+
+    // Strobe at the start and stop of each search step, and at clock 4 of each frame that counts or holds
+    logic strobe_request;
+    assign strobe_request = (state == SEARCH && (step_clock == STEP_START || step_clock == STEP_STOP)) ||
+                            ((state == COUNT || state == HOLD) && frame_clock == FRAME_STROBE - 6'd1);
 
     // Drive the heater in the second half of the frame
     // While trimming, the drive toggles at half the clock rate instead.
@@ -84,6 +126,13 @@ module ola_sequencer (
             sat         <= 1'b0;
             cnt_rst_n   <= 1'b0;
             strobe      <= 1'b0;
+            strobe_left <= '0;
+            skip        <= 1'b0;
+            window      <= 1'b0;
+            word_clock  <= '0;
+            word_held   <= '0;
+            fine_clock  <= '0;
+            fine_held   <= '0;
             idac        <= '0;
             half        <= 1'b0;
             trim_error  <= 1'b0;
@@ -91,7 +140,28 @@ module ola_sequencer (
         end else begin
             frame_clock <= frame_clock_next;
             drive       <= drive_next;
-            strobe      <= 1'b0;
+
+            // Hold each strobe for 3 clocks, more than a CCO period at 30 MHz
+            // The counter samples the strobe's level, so a shorter pulse could fall between its edges.
+            if (strobe_request) begin
+                strobe      <= 1'b1;
+                strobe_left <= 2'd2;
+            end else begin
+                strobe <= (strobe_left != 2'd0);
+                if (strobe_left != 2'd0) strobe_left <= strobe_left - 2'd1;
+            end
+            window      <= (state == COUNT && near_change(frame_clock_next, phase_code)) ||
+                           (state == HOLD && frame_clock_next <= WINDOW_AFTER);
+
+            // Register the counter's word 12 clocks after each strobe rises
+            if (strobe && strobe_left == 2'd2) word_clock <= 4'd1;
+            else if (word_clock != 4'd0) word_clock <= word_clock + 4'd1;
+            if (word_clock == WORD_READ) word_held <= word;
+
+            // Register the capture's code FINE_READ clocks after each change of direction
+            if (state == COUNT && up_next != up) fine_clock <= 4'd1;
+            else if (fine_clock != 4'd0) fine_clock <= (fine_clock == FINE_READ) ? 4'd0 : fine_clock + 4'd1;
+            if (fine_clock == FINE_READ) fine_held <= fine;
 
             case (state)
                 // Wait for start
@@ -124,20 +194,21 @@ module ola_sequencer (
                 // Each step counts for 32 clocks against 64 counts.
                 SEARCH: begin
                     step_clock <= (step_clock == STEP_LAST) ? 6'd0 : step_clock + 6'd1;
-                    if (step_clock == STEP_RELEASE) cnt_rst_n <= 1'b1;
-                    if (step_clock == STEP_EN_ON)  en <= 1'b1;
-                    if (step_clock == STEP_EN_OFF) en <= 1'b0;
-                    if (step_clock == STEP_STROBE) strobe <= 1'b1;
+                    if (step_clock == STEP_RELEASE) begin
+                        cnt_rst_n <= 1'b1;
+                        en        <= 1'b1;
+                    end
+                    if (step_clock == STEP_STOP - 6'd1) en <= 1'b0;
                     if (step_clock == STEP_LAST) begin
                         cnt_rst_n <= 1'b0;
-                        if (msb) idac[bit_index] <= 1'b0;
+                        if (word[6]) idac[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             state <= SETTLE;
                             sat   <= 1'b0;
                             up    <= 1'b0;
                             half  <= 1'b1;
                             frames_left <= 2'd2;
-                            trim_error <= (msb && idac == 6'd1) || (!msb && idac == 6'd63);
+                            trim_error <= (word[6] && idac == 6'd1) || (!word[6] && idac == 6'd63);
                         end else begin
                             bit_index <= bit_index - 3'd1;
                             idac[bit_index - 3'd1] <= 1'b1;
@@ -168,8 +239,7 @@ module ola_sequencer (
 
                 // Count four frames against one reference in the fixed-phase test
                 COUNT: begin
-                    up <= reference(frame_clock_next, phase_code);
-                    if (frame_clock == FRAME_STROBE - 6'd1) strobe <= 1'b1;
+                    up <= up_next;
                     if (frame_clock == 6'd63) begin
                         if (frames_left == 2'd0) begin
                             state <= HOLD;

@@ -78,11 +78,14 @@ def load(name):
 
 
 # Build a synthetic top bench run
-# Half comes on at 100 clocks, after a 64-clock enable pulse of the search. The windows
-# hold 142 and 118 clocks of upward direction out of 256, at 150 MHz from the first window on,
-# so their resolved totals are +56 and -40. The synchronised enable stays high one clock longer
-# in the first window and rises one clock late in the second (direction down both times), so
-# the counted totals are 54 and -38. The counter reads 55 and -43.
+# Half comes on at 100 clocks, after a 64-clock enable pulse of the search. Each window runs
+# from the strobe 4 clocks after the enable rises to the strobe 4 clocks after it falls. The
+# windows hold 142 and 118 clocks of upward direction out of 256, at 150 MHz from the first
+# window on, so their resolved totals are +56 and -40. The counter's count enable stays high one
+# clock longer in the first window and rises one clock late in the second (direction down both
+# times), so the counted totals are 54 and -38. The counter's word reads 55 and -43. Every
+# change reads one capture code, so the captured totals equal the words, and the totals resolved
+# over the counted edges equal the counted ones.
 
 SEARCH_END = 100 * T
 WINDOWS = [(150 * T, 406 * T), (450 * T, 706 * T)]
@@ -91,6 +94,8 @@ SYNC_DELAY = T / 4 + 1.5e-9
 TOTALS = (55, -43)
 WINDOW_CURRENTS = (-0.2e-3, -0.3e-3)
 TOP_STOP = 745 * T
+CAPTURE_LEVELS = {**{f"b{bank}_p{phase}": level for bank in range(4) for phase, level in ((1, 0), (3, 1), (5, 0))},
+                  "tr": 0, "tf": 0, "parity": 1}
 
 TOP_LINES = [
     "search_code = 29",
@@ -108,10 +113,17 @@ TOP_LINES = [
     "counted_67 = -38",
     "count_errors = 5",
     "readout_power_mw = 0.45000",
+    "captured_22 = 55.0000",
+    "captured_67 = -43.0000",
+    "edge_resolved_22 = 54.0000",
+    "edge_resolved_67 = -38.0000",
+    "capture_offset_cycles = -0.3217",
+    "capture_spread_steps = 0.000",
+    "capture_error_steps = 60.000",
 ]
 
 
-def top_waves(enable=None):
+def top_waves(enable=None, strobes=None):
     waves = Waves(TOP_STOP)
     first = WINDOWS[0][0]
     waves.analog("v(vdda)", [(0.0, VDD), (TOP_STOP, VDD)])
@@ -131,25 +143,34 @@ def top_waves(enable=None):
     waves.clock("v(xro.clk)", cco)
     waves.clock("v(xro.xcounter.cclk)", cco + 0.2e-9)
 
-    # Drive the enable and direction, and their synchronised copies
-    spans = [(20 * T, 84 * T)] + WINDOWS + [(730 * T, 735 * T)]
+    # Drive the enable, the strobes that start and stop each count, and the count enable
+    spans = [(20 * T, 84 * T)] + [(start - 4 * T, stop - 4 * T) for start, stop in WINDOWS] + [(730 * T, 735 * T)]
     waves.pulses("v(en)", spans if enable is None else enable)
-    sync_spans = [(20 * T, 84 * T), (WINDOWS[0][0], WINDOWS[0][1] + T),
-                  (WINDOWS[1][0] + T, WINDOWS[1][1]), (730 * T, 735 * T)]
-    waves.pulses("v(xro.xcounter.en_s)", [(start + SYNC_DELAY, stop + SYNC_DELAY) for start, stop in sync_spans])
+    if strobes is None:
+        strobes = [24 * T, 88 * T] + [at for window in WINDOWS for at in window] + [734 * T]
+    waves.pulses("v(strobe)", [(at, at + 3 * T) for at in strobes])
+    sync_spans = [(24 * T, 88 * T), (WINDOWS[0][0], WINDOWS[0][1] + T),
+                  (WINDOWS[1][0] + T, WINDOWS[1][1]), (734 * T, 738 * T)]
+    waves.pulses("v(xro.xcounter.ce)", [(start + SYNC_DELAY, stop + SYNC_DELAY) for start, stop in sync_spans])
     upward = [(start + (64 * frame + 10) * T, start + (64 * frame + 10 + clocks) * T)
               for (start, _), clocks in zip(WINDOWS, UPWARD_CLOCKS) for frame in range(4)]
     waves.pulses("v(up)", upward)
     waves.pulses("v(xro.xcounter.up_s)", [(start + SYNC_DELAY, stop + SYNC_DELAY) for start, stop in upward])
+    waves.pulses("v(up_s1)", [(start + T / 4, stop + T / 4) for start, stop in upward])
+
+    # Hold the capture at sector 4 in every bank with the rising-edge toggle low, which decodes
+    # to -7/24 cycle at every change
+    for name, level in CAPTURE_LEVELS.items():
+        waves.logic(f"v({name})", [], initial=level)
 
     # Set the search result, then clear the counter at each window and hold its total after it
     waves.logic("v(half)", [(SEARCH_END, 1)])
     waves.logic("v(trim_error)", [(95 * T, 0)], initial=1)
     waves.bus("idac", 6, [(SEARCH_END - 5 * T, 29)], initial=32)
-    counts = []
+    words = []
     for (start, stop), total in zip(WINDOWS, TOTALS):
-        counts += [(start + T, 0), (stop + 5 * T, total % 128)]
-    waves.bus("q", 7, counts, initial=100)
+        words += [(start + 3 * T, 0), (stop + 3 * T, total % 256)]
+    waves.bus("w", 8, words, initial=100)
     return waves
 
 
@@ -170,14 +191,30 @@ def test_top_prints_figures(top_raw, capsys):
     assert capsys.readouterr().out.splitlines() == TOP_LINES
 
 
+def test_top_undecoded_capture_leaves_captured_figures_out(tmp_path, capsys):
+    waves = top_waves()
+    waves.logic("v(b2_p3)", [], initial=0)
+    path = waves.write(tmp_path / "top.raw")
+    capsys.readouterr()
+    load("top").analyse(path)
+    lines = capsys.readouterr().out.splitlines()
+    assert "capture not measured: bank 2 holds (0, 0, 0) for ph1, ph3, ph5, which is no sector" in lines
+    assert not any(line.startswith("captured_") or line.startswith("capture_error") for line in lines)
+    assert "total_22 = 55" in lines
+
+
 def test_windows_follow_search_end(top_run):
-    windows = bench.counting_windows(top_run, top_run.only_edge("v(half)"), 2)
+    windows = bench.counting_windows(top_run, top_run.only_edge("v(half)"), 2, strobe="v(strobe)")
     assert np.allclose(windows, WINDOWS, rtol=0, atol=1e-12)
     bench.check_windows(windows)
 
+    # Take the enable's own edges without the strobes
+    enables = bench.counting_windows(top_run, top_run.only_edge("v(half)"), 2)
+    assert np.allclose(enables, [(start - 4 * T, stop - 4 * T) for start, stop in WINDOWS], rtol=0, atol=1e-12)
+
     # Count the search's own enable pulse when no search end is given
-    early = bench.counting_windows(top_run, 0.0, 2)
-    assert early[0] == pytest.approx((20 * T, 84 * T), abs=1e-12)
+    early = bench.counting_windows(top_run, 0.0, 2, strobe="v(strobe)")
+    assert early[0] == pytest.approx((24 * T, 88 * T), abs=1e-12)
     with pytest.raises(measure.MeasureError, match="counting window of 64.00 clocks, not 256"):
         bench.check_windows(early)
 
@@ -193,8 +230,23 @@ def test_window_lengths():
         bench.check_windows([])
 
 
+def test_strobe_missing_from_a_window_fails(tmp_path):
+    waves = top_waves()
+    waves.pulses("v(strobe)", [(24 * T, 27 * T), (88 * T, 91 * T), (WINDOWS[0][0], WINDOWS[0][0] + 3 * T)])
+    path = waves.write(tmp_path / "top.raw")
+    with pytest.raises(measure.MeasureError, match="no strobe inside the enable from 1.9467 us or after it ends"):
+        bench.counting_windows(whole.Run(path), SEARCH_END, 2, strobe="v(strobe)")
+    with pytest.raises(SystemExit, match="no strobe inside the enable"):
+        load("top").analyse(path)
+
+
+def window_totals(run):
+    return [bench.window_total(run, start, stop, bits=8, prefix="w", enable="v(xro.xcounter.ce)")
+            for start, stop in WINDOWS]
+
+
 def test_window_totals(top_run):
-    first, second = [bench.window_total(top_run, start, stop) for start, stop in WINDOWS]
+    first, second = window_totals(top_run)
     assert (first.total, first.counted) == (55, 54)
     assert (second.total, second.counted) == (-43, -38)
     assert first.resolved == pytest.approx(56.0, abs=1e-6)
@@ -203,9 +255,9 @@ def test_window_totals(top_run):
 
 def test_counter_word_width(top_run):
     read_at = WINDOWS[1][1] + 20 * T
-    assert bench.counter_total(top_run, read_at) == -43
-    assert bench.counter_total(top_run, read_at, bits=6) == 21
-    assert bench.counter_total(top_run, WINDOWS[0][1] + 20 * T) == 55
+    assert bench.counter_total(top_run, read_at, bits=8, prefix="w") == -43
+    assert bench.counter_total(top_run, read_at, bits=6, prefix="w") == 21
+    assert bench.counter_total(top_run, WINDOWS[0][1] + 20 * T, bits=8, prefix="w") == 55
 
 
 def test_trim_before_counting(top_run):
@@ -298,17 +350,18 @@ def test_enable_high_at_search_end_fails(tmp_path):
 
 
 def test_top_window_of_wrong_length_fails(tmp_path):
-    path = top_waves(enable=[WINDOWS[0], (WINDOWS[1][0], WINDOWS[1][1] - 2 * T)]).write(tmp_path / "top.raw")
+    strobes = [24 * T, 88 * T, *WINDOWS[0], WINDOWS[1][0], WINDOWS[1][1] - 2 * T, 734 * T]
+    path = top_waves(strobes=strobes).write(tmp_path / "top.raw")
     with pytest.raises(SystemExit, match="counting window of 254.00 clocks, not 256"):
         load("top").analyse(path)
 
 
 def test_undecided_counter_bit_fails(tmp_path):
     waves = top_waves()
-    waves.analog("v(q3)", [(0.0, 0.9), (TOP_STOP, 0.9)])
+    waves.analog("v(w3)", [(0.0, 0.9), (TOP_STOP, 0.9)])
     path = waves.write(tmp_path / "top.raw")
     with pytest.raises(measure.MeasureError, match="undecided logic level 0.900 V"):
-        bench.window_total(whole.Run(path), *WINDOWS[0])
+        window_totals(whole.Run(path))
     with pytest.raises(SystemExit, match="undecided logic level"):
         load("top").analyse(path)
 
@@ -316,9 +369,9 @@ def test_undecided_counter_bit_fails(tmp_path):
 def test_top_run_ending_early_fails(tmp_path):
     path = top_waves().write(tmp_path / "top.raw", stop=WINDOWS[1][1] + 10 * T)
     run = whole.Run(path)
-    bench.window_total(run, *WINDOWS[0])
+    bench.window_total(run, *WINDOWS[0], bits=8, prefix="w", enable="v(xro.xcounter.ce)")
     with pytest.raises(measure.MeasureError, match="the run ends at 9.5467 us, before the counter is read at 9.6800 us"):
-        bench.window_total(run, *WINDOWS[1])
+        bench.window_total(run, *WINDOWS[1], bits=8, prefix="w", enable="v(xro.xcounter.ce)")
     with pytest.raises(SystemExit, match="before the counter is read"):
         load("top").analyse(path)
 
@@ -393,25 +446,29 @@ def test_search_missing_code_bit_fails(tmp_path, monkeypatch):
 
 
 # Build a synthetic forced-fast search run
-# Six strobes come 50 clocks apart from 40 clocks. The counter holds its value for 5 clocks
-# either side of each and 17 otherwise. The CCO runs at 250 MHz over the first trial and 100 MHz
-# elsewhere. Half comes on 20 clocks after the last strobe, code and trim_error 10 ns later.
+# Six trials come 50 clocks apart from 40 clocks, each started by a strobe and stopped by one
+# 32 clocks later. The word holds each trial's count from 6 to 18 clocks after its stopping
+# strobe and 17 otherwise, and reads 200 around the starting strobes. The CCO runs at 250 MHz
+# over the first trial and 100 MHz elsewhere. Half comes on 20 clocks after the last strobe,
+# code and trim_error 10 ns later.
 
-STROBES = [(40 + 50 * index) * T for index in range(6)]
-FAST_STOP = 340 * T
+STARTS = [(40 + 50 * index) * T for index in range(6)]
+STROBES = sorted(STARTS + [at + 32 * T for at in STARTS])
+FAST_STOP = 380 * T
 
 
 def fast_waves(counts, strobes=STROBES):
     waves = Waves(FAST_STOP)
     waves.analog("v(vdda)", [(0.0, VDD), (FAST_STOP, VDD)])
-    waves.pulses("v(strobe)", [(at, at + T) for at in strobes])
+    waves.pulses("v(strobe)", [(at, at + 3 * T) for at in strobes])
     changes = []
-    for at, count in zip(STROBES, counts):
-        changes += [(at - 5 * T, count), (at + 5 * T, 17)]
-    waves.bus("q", 7, changes, initial=17)
+    for start, count in zip(STARTS, counts):
+        stop = start + 32 * T
+        changes += [(start + 6 * T, 200), (start + 18 * T, 17), (stop + 6 * T, count), (stop + 18 * T, 17)]
+    waves.bus("w", 8, changes, initial=17)
 
     def cco(at):
-        return 250e6 if STROBES[0] - 450e-9 <= at <= STROBES[0] + 10e-9 else 100e6
+        return 250e6 if STARTS[0] - 450e-9 <= at <= STARTS[0] + 10e-9 else 100e6
 
     waves.clock("v(xro.clk)", edge_times(2e-9, FAST_STOP - 2e-9, cco))
     half = STROBES[-1] + 20 * T
@@ -425,9 +482,10 @@ def fast_waves(counts, strobes=STROBES):
 def test_fast_search_figures(tmp_path, monkeypatch, capsys, counts):
     print(f"forced-fast search post figures, counts {counts}")
     run = whole.Run(fast_waves(counts).write(tmp_path / "search_fast.raw"))
-    strobes, found = bench.strobe_counts(run, 6)
+    strobes, found = bench.strobe_counts(run, 12, bits=8, prefix="w", delay=12 * T)
     assert np.allclose(strobes, STROBES, rtol=0, atol=1e-12)
-    assert found == counts
+    assert found[1::2] == counts
+    assert found[0::2] == [200] * 6
     assert bench.frequency(run, "v(xro.clk)", strobes[0] - 400e-9, strobes[0] - 20e-9) == pytest.approx(250e6, rel=1e-9)
 
     # Check the post's printed lines
@@ -445,14 +503,92 @@ def test_fast_search_figures(tmp_path, monkeypatch, capsys, counts):
 
 
 def test_fast_search_missing_strobe_fails(tmp_path, monkeypatch):
-    path = fast_waves([1, 2, 3, 4, 5, 6], strobes=STROBES[:5]).write(tmp_path / "search_fast.raw")
-    with pytest.raises(measure.MeasureError, match="expected 6 search strobes, found 5"):
-        bench.strobe_counts(whole.Run(path), 6)
+    path = fast_waves([1, 2, 3, 4, 5, 6], strobes=STROBES[:11]).write(tmp_path / "search_fast.raw")
+    with pytest.raises(measure.MeasureError, match="expected 12 search strobes, found 11"):
+        bench.strobe_counts(whole.Run(path), 12)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="expected 6 search strobes, found 5"):
+    with pytest.raises(SystemExit, match="expected 12 search strobes, found 11"):
         load("search_fast_post").main()
+
+
+def test_fast_search_word_read_after_the_run_fails(tmp_path):
+    path = fast_waves([1, 2, 3, 4, 5, 6]).write(tmp_path / "search_fast.raw", stop=STROBES[-1] + 5 * T)
+    with pytest.raises(measure.MeasureError, match="before a word after its strobe is read"):
+        bench.strobe_counts(whole.Run(path), 12, bits=8, prefix="w", delay=12 * T)
 
 
 def test_fast_search_counter_word_width(tmp_path):
     run = whole.Run(fast_waves([45, 127, 3, 90, 0, 64]).write(tmp_path / "search_fast.raw"))
-    assert bench.strobe_counts(run, 6, bits=6)[1] == [45, 63, 3, 26, 0, 0]
+    assert bench.strobe_counts(run, 12, bits=6, prefix="w", delay=12 * T)[1][1::2] == [45, 63, 3, 26, 0, 0]
+    assert bench.strobe_counts(run, 12, bits=8, prefix="w", delay=2 * T)[1] == [17] * 12
+
+
+# Captured totals against the waveform
+
+CAPTURE_PERIOD = 1.0 / 150e6
+CAPTURE_STOP = 400 * CAPTURE_PERIOD
+CAPTURE_CHANGES = [(40.25, 1), (90.5, 0), (140.75, 1), (190.1, 0)]
+
+
+def capture_waves():
+    """Clock at 150 MHz from t = 0, direction changes at fractional cycles, synchroniser two edges on."""
+    waves = Waves(CAPTURE_STOP)
+    waves.analog("v(vdda)", [(0.0, VDD), (CAPTURE_STOP, VDD)])
+    waves.clock("v(xro.xcounter.cclk)", np.arange(400) * CAPTURE_PERIOD)
+    waves.logic("v(up)", [(cycles * CAPTURE_PERIOD, level) for cycles, level in CAPTURE_CHANGES])
+
+    # Turn the synchroniser 0.3 ns after the second edge that follows each change
+    waves.logic("v(xro.xcounter.up_s1)",
+                [((np.floor(cycles) + 2) * CAPTURE_PERIOD + 0.3e-9, level) for cycles, level in CAPTURE_CHANGES])
+    waves.logic("v(xro.xcounter.ce)", [(20.3 * CAPTURE_PERIOD, 1), (250.3 * CAPTURE_PERIOD, 0)])
+    return waves
+
+
+@pytest.fixture(scope="module")
+def capture_run(tmp_path_factory):
+    return whole.Run(capture_waves().write(tmp_path_factory.mktemp("capture") / "capture.raw"))
+
+
+def test_direction_changes(capture_run):
+    changes = bench.direction_changes(capture_run, 0.0, CAPTURE_STOP)
+    assert [round(change.time / CAPTURE_PERIOD, 3) for change in changes] == [40.25, 90.5, 140.75, 190.1]
+    assert [change.old_sign for change in changes] == [-1, 1, -1, 1]
+
+
+def test_direction_changes_need_one(capture_run):
+    with pytest.raises(measure.MeasureError, match="no change of v\\(up\\)"):
+        bench.direction_changes(capture_run, 0.0, 30 * CAPTURE_PERIOD)
+
+
+def test_catching_fractions(capture_run):
+    changes = bench.direction_changes(capture_run, 0.0, CAPTURE_STOP)
+    fractions = bench.catching_fractions(capture_run, changes)
+    assert fractions == pytest.approx([1.75, 1.5, 1.25, 1.9], abs=2e-3)
+
+
+def test_catching_fraction_needs_the_synchroniser(capture_run):
+    late = [bench.Change(300.2 * CAPTURE_PERIOD, 1)]
+    with pytest.raises(measure.MeasureError, match="never takes the change"):
+        bench.catching_fractions(capture_run, late)
+
+
+def test_edge_resolved_total(capture_run):
+    # Edges 21 to 250 count, so the span runs from edge 20 to edge 250 in cycles.
+    changes = bench.direction_changes(capture_run, 0.0, CAPTURE_STOP)
+    total = bench.edge_resolved_total(capture_run, changes, 0.0, CAPTURE_STOP)
+    expected = -(40.25 - 20) + (90.5 - 40.25) - (140.75 - 90.5) + (190.1 - 140.75) - (250 - 190.1)
+    assert total == pytest.approx(expected, abs=5e-3)
+
+
+def test_edge_resolved_total_needs_changes_inside(capture_run):
+    outside = [bench.Change(300.2 * CAPTURE_PERIOD, 1)]
+    with pytest.raises(measure.MeasureError, match="fall outside the counted edges"):
+        bench.edge_resolved_total(capture_run, outside, 0.0, CAPTURE_STOP)
+
+
+def test_captured_total():
+    changes = [bench.Change(1e-6, -1), bench.Change(2e-6, 1)]
+    assert bench.captured_total(10, changes, [1.25, 1.5]) == pytest.approx(10 + 2.5 - 3.0)
+    assert bench.captured_total(10, changes[::-1], [1.25, 1.5]) == pytest.approx(10 - 2.5 + 3.0)
+    with pytest.raises(measure.MeasureError, match="1 captured fractions for 2 changes"):
+        bench.captured_total(10, changes, [1.25])

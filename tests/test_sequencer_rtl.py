@@ -26,8 +26,8 @@ def run_bench(tmp_path, sources, least_checks):
 
 
 def test_search_and_fixed_phase(tmp_path):
-    run_bench(tmp_path, ["rtl/ola_sequencer.sv", "tests/cases/sequencer_search_tb.sv"], 10)
+    run_bench(tmp_path, ["rtl/ola_sequencer.sv", "benches/ola_counter_model.sv", "tests/cases/sequencer_search_tb.sv"], 12)
 
 
 def test_counter_model(tmp_path):
-    run_bench(tmp_path, ["benches/ola_counter_model.sv", "tests/cases/counter_model_tb.sv"], 9)
+    run_bench(tmp_path, ["benches/ola_counter_model.sv", "tests/cases/counter_model_tb.sv"], 25)

@@ -3,19 +3,21 @@
 Analog and mixed-signal IP in SKY130 at 1.8 V: the readout of a thermal-diffusivity temperature
 sensor for a microcontroller's thermal monitor. It digitises the phase lag of an electro-thermal
 filter (ETF) heated at 1.171875 MHz (75 MHz/64). A gm stage and a 6-bit IDAC steer a
-current-controlled ring oscillator (CCO), and a 7-bit up/down counter of sky130_fd_sc_hd cells
+current-controlled ring oscillator (CCO), and an 8-bit up/down counter of sky130_fd_sc_hd cells
 counts the CCO's edges. The counter's direction follows a frame-aligned phase reference, so the
-counter itself demodulates and chops the CCO's frequency, with no analog demodulator. A
-SystemVerilog sequencer trims the CCO to 150 MHz by a successive-approximation search of the IDAC
-code and runs the conversion.
+counter itself demodulates and chops the CCO's frequency, with no analog demodulator. At each
+change of direction a phase capture measures, in 24 steps a cycle, the part of a CCO cycle that
+the counter counted the old way. A SystemVerilog sequencer trims the CCO to 150 MHz by a
+successive-approximation search of the IDAC code and runs the conversion.
 
 ```
  clk 75 MHz -> ola_sequencer - drive -> heater - ETF ladder - 20 kOhm --+     (ETF: bench model)
                  |  |  |  ^                                            v
-                 |  |  |  | msb            ola_bias -> ola_gm ---> ctrl ---> ola_cco -> ola_counter -> MSB latch
-                 |  |  +--+----------------- ib ----> ola_idac --+(sum)             clk ^ up en sat rst  ^ strobe
-                 |  +-----+------------- code[5:0] half --+                             |                |
-                 +--------+------------------------- up, en, sat, rst, strobe ----------+----------------+
+                 |  |  |  | word           ola_bias -> ola_gm ---> ctrl ---> ola_cco -> ola_counter -> word latch
+                 |  |  +--+----------------- ib ----> ola_idac --+(sum)     | ph  clk ^ up en sat rst  ^ strobe
+                 |  +-----+------------- code[5:0] half --+                  v       |                |
+                 |  |     +<------------ fine code ---------------------- ola_capture <- up, window       |
+                 +--------+------------------------- up, en, sat, skip, rst, strobe, window -------------+
 ```
 
 ## Using the readout
@@ -35,10 +37,10 @@ high until the conversion ends, so you can hold start high or pulse it for one c
 |---|---|
 | busy | a conversion runs |
 | trim_error | the search ended at code 0 with the CCO still fast, or at code 63 with it still slow |
-| q0 to q6 (ola_readout) | the counter, two's complement, to be read in the held frame of the test |
+| w0 to w7 (ola_readout) | the counter's word, two's complement, latched at the strobe that ends each group of the test; read it in the held frame |
 
 Every conversion first toggles the heater for one frame, then searches the IDAC code MSB first in
-six steps of 40 clocks and settles for two frames with the half-LSB cell on. With mode 0 busy
+six steps of 48 clocks and settles for two frames with the half-LSB cell on. With mode 0 busy
 then falls. With mode 1 the test counts four frames against the reference of phase_test and holds
 one frame, in which you read the counter. It then repeats with the phase_test that is set at the
 end of the held frame, for as long as mode stays high. Lower mode during a test to end it after
@@ -46,74 +48,85 @@ its held frame. Change phase_test only while the counter is held, so that each g
 frames sees one reference.
 
 The coarse and fine conversions are not built yet, so the readout does not yet give a phase
-word. doc/datasheet.rst describes the timing, the blocks and the bench ETF.
+word. The sequencer already opens the capture's window around each change of direction and
+registers the capture's code 6 clocks after it, but nothing uses that code yet. doc/datasheet.rst describes the timing, the blocks and the bench ETF.
 
 ## Results
 
-Every figure comes from schematic simulation (junction areas and estimated wire loads, no
-drawn layout yet) of commit 910a57b at the five corners of the specification: tt (1.8 V,
-27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot
-(1.98 V, 125 C). They come from `signoff sim` runs of each bench at every corner. The search
-bench runs the counter as its cycle-true model in d_cosim, and the top bench runs it on
-transistors.
+Every figure comes from schematic simulation (junction areas and estimated wire loads, no drawn
+layout yet) at the five corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
+−10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot (1.98 V, 125 C). They come
+from one `signoff run` of the tree of the commit that brought the phase capture in, the run that
+CI makes. The search bench runs the counter as its cycle-true model in d_cosim, and the top
+bench runs the whole readout, counter and capture included, on transistors.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
 | phase_detect_signs | 0 wrong signs | 0 at every corner | top |
-| phase_detect_difference | at least 6 counts | 73 (ss_hot) | top |
-| function_typical | at least 6 counts | 99 (tt) | top |
-| cco_trim | within 5% of 150 MHz | +3.26% (ff_hot) | top |
-| cco_trim_mismatch | within 5%, 12 samples at tt | −3.04% (sample 7) to +0.03% | search |
-| lag | at most 1.0 degree | 0.937 degrees (ss_hot) | lag |
-| lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.837 degrees (ff_cold); spread 0.100 degrees | lag |
+| phase_detect_difference | at least 6 counts | 80 (ss_hot) | top |
+| function_typical | at least 6 counts | 97 (tt) | top |
+| cco_trim | within 5% of 150 MHz | −2.54% (ss_cold) | top |
+| cco_trim_mismatch | within 5%, 12 samples at tt | −2.31% to +0.92% | search |
+| lag | at most 1.0 degree | 0.944 degrees (ss_hot) | lag |
+| lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.835 degrees (ff_cold); spread 0.109 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
-| bias_loop_gain | at most 0.8 | 0.549 (ff_hot) | bias_loop |
-| power | at most 0.6 mW at tt | 0.365 mW (tt); 0.617 mW at ff_hot, where no limit applies | top |
+| bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
+| power | at most 0.6 mW at tt | 0.496 mW (tt); 0.846 mW at ff_hot, where no limit applies | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner | top |
-| counter_speed (own row) | 0 counts at 400 MHz | 0 at every corner | counter |
-| etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV (ss_cold) | etf |
-| ctrl_headroom (own row) | at least 0.45 V | 0.501 V (ff_hot) | lag |
-| idac_code_low, idac_code_high (own rows) | codes needed within 4 to 59 | 5.57 (ff_hot) to 56.10 (ss_cold) | lag |
-| cco_trim_search (own row) | within 5% at every corner | −2.57% (ff_hot) | search |
-| cco_trim_mismatch_corners (own row) | within 5%, 12 samples at ss_cold and ff_hot | −2.52% (ss_cold, sample 7) to +0.96% | search |
-| zoom_error, model_agreement, noise | | not built: the capture and the model | |
+| counter_speed, counter_skip, counter_first_word, counter_word (own rows) | 0 counts each | 0 at every corner | counter |
+| etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV | etf |
+| ctrl_headroom (own row) | at least 0.45 V | 0.523 V (ff_hot) | lag |
+| idac_code_low, idac_code_high (own rows) | codes needed within 4 to 59 | 7.25 (ff_hot) to 55.32 (ss_cold) | lag |
+| cco_trim_search (own row) | within 5% at every corner | −2.68% (ff_cold) | search |
+| cco_trim_mismatch_corners (own row) | within 5%, 12 samples at ss_cold and ff_hot | −3.38% (ff_hot) to +0.92% | search |
+| capture_steps (own row) | 24 codes | 19 (tt, 240 MHz); no decode at ss_cold and ss_hot | capture |
+| capture_dnl (own row) | at most 0.25 step | 0.56 step at tt, 1.88 at ff_hot; not monotonic at tt (240 MHz) and ff_cold | capture |
+| capture_consistency (own row) | 0 changes | 0 at tt, 9 at ff_cold, 15 at ff_hot | capture |
+| capture_near_edge (own row) | a change within 5 ps of an edge | 1.67 ps (ff_hot); not measured at ss_cold and ss_hot | capture |
+| capture_steps_times_gain (own row) | at least 160 MHz/mV | 116 (ss_hot) to 176 (ff_cold) | lag |
+| capture_totals (own row) | at most 8 steps | 9.29 (tt) to 9.73 (ff_cold); not measured at ss_cold and ss_hot | top |
+| zoom_error, model_agreement, noise | | not built: the model | |
 | sequencer_failures, sequencer_checks, sequencer slack and route | | not built: the model bench and the flow | |
 
-The margin of each row is its figure against its limit. The tightest are lag (0.063 degrees
-below 1.0 at ss_hot), the IDAC's codes (1.57 codes above 4 at ff_hot, 2.90 below 59 at ss_cold)
-and ctrl_headroom (0.051 V at ff_hot).
+The sign-off ends in SIGNOFF OPEN: 24 of its 37 rows pass, and every row that does not stands in
+signoff/pending with its figure. The capture's rows are the new misses. Its bank spacing follows
+the MIM corner and the CCO's frequency, so the ss corners do not decode and the ff corners read
+a sector off at some phases, and four banks give N × K below 160 except at ff_cold. The tightest
+margins of the rows that pass are the lag (0.056 degrees below 1.0 at ss_hot), the IDAC's codes
+(3.25 codes above 4 at ff_hot, 3.68 below 59 at ss_cold) and ctrl_headroom (0.073 V at ff_hot).
 
-The front end at each corner's search code with the ETF's DC (lag bench):
+The front end at each corner's search code with the ETF's DC, with the CCO's taps and the idle
+capture on it (lag bench):
 
-| Corner | Search code | CCO current for 150 MHz | CCO gain | K | ctrl below vdd | Lag |
-|---|---|---|---|---|---|---|
-| tt | 24 | 16.41 uA | 8.37 MHz/uA | 6.78 MHz/mV | 0.675 V | 0.874 degrees |
-| ss_cold | 31 | 16.10 uA | 8.10 MHz/uA | 5.57 MHz/mV | 0.807 V | 0.890 degrees |
-| ss_hot | 25 | 17.21 uA | 7.88 MHz/uA | 4.86 MHz/mV | 0.659 V | 0.937 degrees |
-| ff_cold | 22 | 17.06 uA | 7.86 MHz/uA | 7.51 MHz/mV | 0.640 V | 0.837 degrees |
-| ff_hot | 17 | 18.08 uA | 7.66 MHz/uA | 5.79 MHz/mV | 0.501 V | 0.857 degrees |
+| Corner | Search code | CCO current for 150 MHz | CCO gain | K | 24 × K | ctrl below vdd | Lag |
+|---|---|---|---|---|---|---|---|
+| tt | 25 | 16.74 uA | 8.27 MHz/uA | 6.41 MHz/mV | 154 | 0.683 V | 0.876 degrees |
+| ss_cold | 30 | 15.67 uA | 8.31 MHz/uA | 5.86 MHz/mV | 141 | 0.802 V | 0.895 degrees |
+| ss_hot | 25 | 17.04 uA | 7.90 MHz/uA | 4.84 MHz/mV | 116 | 0.660 V | 0.944 degrees |
+| ff_cold | 24 | 18.02 uA | 7.51 MHz/uA | 7.35 MHz/mV | 176 | 0.655 V | 0.835 degrees |
+| ff_hot | 19 | 19.14 uA | 7.33 MHz/uA | 5.70 MHz/mV | 137 | 0.523 V | 0.859 degrees |
 
-K is the gain from the ETF's amplitude to the CCO's frequency, without the capture's taps. The
-codes needed come from the gm stage's offset sigma of 2.72 mV (gm bench, 24 mismatch samples at
-tt), taken 4 sigma either way.
+K is the gain from the ETF's amplitude to the CCO's frequency. The codes needed come from the gm
+stage's offset sigma of 2.72 mV (gm bench, 24 mismatch samples at tt), taken 4 sigma either way.
 
-The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, after the search:
+The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, after the search.
+The raw totals are the counter's words. The resolved totals count the CCO's cycles between the
+strobes, the captured totals add each change's captured fraction to the raw total, and the
+totals over the counted edges are what the counter would hold if it turned at each change
+itself, which the captured totals should meet.
 
-| Corner | Search code | CCO from 150 MHz | Totals at 22.5 and 67.5 degrees | Resolved totals | Power |
-|---|---|---|---|---|---|
-| tt | 35 | −1.22% | 57, −42 | 55.14, −42.70 | 0.365 mW |
-| ss_cold | 43 | −0.83% | 46, −37 | 46.82, −36.06 | 0.254 mW |
-| ss_hot | 34 | +0.53% | 40, −33 | 42.04, −31.75 | 0.324 mW |
-| ff_cold | 34 | +0.84% | 60, −48 | 61.81, −49.14 | 0.472 mW |
-| ff_hot | 26 | +3.26% | 52, −39 | 49.05, −38.27 | 0.617 mW |
-
-At ff_cold the total at 22.5 degrees reaches 60 of the 7-bit counter's 63 counts. The 8-bit
-counter that comes with the phase capture doubles that range.
+| Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Power |
+|---|---|---|---|---|---|---|---|
+| tt | 36 | +0.20% | 56, −41 | 54.41, −42.01 | 54.50, −42.17 | 55.12, −41.39 | 0.496 mW |
+| ss_cold | 42 | −2.54% | 48, −36 | 48.20, −36.29 | no decode | | 0.338 mW |
+| ss_hot | 34 | +0.73% | 44, −36 | 42.38, −32.38 | no decode | | 0.423 mW |
+| ff_cold | 35 | −0.65% | 61, −47 | 60.25, −46.43 | 59.50, −46.92 | 60.27, −46.11 | 0.647 mW |
+| ff_hot | 27 | +2.02% | 48, −39 | 47.52, −37.04 | 47.75, −38.25 | 48.15, −37.45 | 0.846 mW |
 
 Every raw counter total equals the CCO edges counted in the waveform by the synchronised
-direction and enable. What is not built or not met stands in signoff/pending, which CI prints
-before the sign-off, so the sign-off ends in SIGNOFF OPEN, not PASS.
+direction and count enable. The 8-bit counter holds the 10 mV test's largest total, 61 counts at
+ff_cold, with room to spare.
 
 ## Running it
 
@@ -159,29 +172,28 @@ The project needs these tools, which it does not contain:
 
 ## Run times
 
-CPU time of each bench at one corner on this machine (one ngspice thread a run), from the
-`signoff sim` runs of commit 910a57b that gave the figures above. The sign-off runs only the
-benches that feed a row. The gm, idac and cco benches feed none, and you run them with
-`make sim-BENCH`.
+CPU time of each bench at one corner, from the `signoff run` above on this machine with eight
+runs at a time (one ngspice thread a run). The sign-off runs only the benches that feed a row.
+The gm, idac and cco benches feed none, and you run them with `make sim-BENCH`.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| top | about 1300 s (21.8 min of wall time per corner with five corners in parallel) | 5 |
-| search | about 78 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
-| lag | about 65 s | 5 |
-| counter | about 58 s | 5 |
-| etf | about 7 s | 5 |
+| top | 3646 (ss_hot) to 4239 s (ff_cold) | 5 |
+| search | about 117 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
+| lag | about 240 s | 5 |
+| capture | about 220 s | 5 |
+| counter | about 205 s | 5 |
+| etf | about 4 s | 5 |
 | startup, bias_loop | a few seconds each | 5 each |
 | sequencer_reset | about 1 s | 1 |
-| idac | about 180 s | none |
-| cco | about 90 s | none |
-| gm | about 42 s | none |
-| search_fast | about 2070 s at tt | none |
+| search_fast | about 2070 s at tt (commit 910a57b, 7-bit counter; not run since) | none |
 
-The benches in CI add up to about 173 CPU-minutes from these figures. `.ci/run` on commit
-d1ae51b, in a fresh clone with an empty HOME on eight cores shared with other simulations, took
-36 minutes of wall time and 195 CPU-minutes, its five top runs 1420 to 1601 s of CPU each, and
-ended in SIGNOFF OPEN. The top bench sets CI's wall time. The
-benches run ngspice with the KLU solver. The top bench keeps trtol at 7 with device bypass and a
-100 ps step, because ngspice lowers trtol to 1 when d_cosim is in the circuit and the counter's
-transistors then hold the step near 30 ps.
+The whole sign-off took 72 minutes of wall time on eight cores and 452 CPU-minutes, and the
+five top runs set its wall time. That is more than twice the 200 CPU-minutes that the project
+allows, and above the 60 minutes of wall time that CI should take on eight cores; both stand in
+signoff/pending. ngspice evaluates every transistor at every time point, idle or not, so the
+whole circuit's cost follows its transistor count: the 8-bit counter (about 1000 transistors),
+the capture (275) and the core take about 62 to 71 CPU-minutes a corner over the 17.1 us of the
+test. The benches run ngspice with the KLU solver. The top bench keeps trtol at 7 with device
+bypass and a 100 ps step, because ngspice lowers trtol to 1 when d_cosim is in the circuit and
+the counter's transistors then hold the step near 30 ps.
