@@ -4,14 +4,14 @@ PYTHON ?= python3
 CONFIG := signoff/readout.toml
 CORNER ?= tt
 
-OUTSIDE := signoff/outside.toml
+OUTSIDE := benches/outside.toml
 
-.PHONY: all rtl test signoff check top search_fast clean
+.PHONY: all rtl test signoff check top search_fast whole clean
 
 all: rtl
 
 # Build the sequencer images for d_cosim
-rtl: build/ola_sequencer_cosim.vvp build/ola_search_cosim.vvp
+rtl: build/ola_sequencer_cosim.vvp build/ola_search_cosim.vvp build/ola_whole_cosim.vvp
 
 build/ola_sequencer_cosim.vvp: benches/ola_sequencer_cosim.sv rtl/ola_sequencer.sv
 	mkdir -p build
@@ -20,6 +20,10 @@ build/ola_sequencer_cosim.vvp: benches/ola_sequencer_cosim.sv rtl/ola_sequencer.
 build/ola_search_cosim.vvp: benches/ola_search_cosim.sv benches/ola_sequencer_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -s ola_search_cosim -o $@ $^
+
+build/ola_whole_cosim.vvp: benches/ola_whole_cosim.sv benches/ola_sequencer_cosim.sv benches/ola_counter_model.sv rtl/ola_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -s ola_whole_cosim -o $@ $^
 
 # Run the Python and RTL tests
 test: rtl
@@ -43,6 +47,10 @@ sim-%: rtl
 # Run the search with the CCO forced fast, outside CI
 search_fast: rtl
 	signoff sim $(OUTSIDE) search_fast --corner $(CORNER)
+
+# Run the whole-circuit test with every block on transistors, counter included, outside CI
+whole: rtl
+	signoff sim $(OUTSIDE) whole --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -8,13 +8,16 @@ module ola_search_cosim (
     output logic [9:0] dout
 );
 
+    localparam int FINE_BITS = 15;
+
     logic [7:0]  word;
     logic [16:0] sequencer_out;
 
     // Feed the sequencer the counter model's word in place of bridged inputs
-    // The search deck has no capture, so its code inputs are held at zero.
-    ola_sequencer_cosim sequencer (
-        .din  ({din[9:1], word, 15'd0}),
+    // The search deck has no capture and loads no stored code, so those inputs are held at zero.
+    ola_sequencer_cosim #(.FINE_BITS(FINE_BITS)) sequencer (
+        .din  ({din[9:1], 1'b0, 6'd0, word}),
+        .fine ({FINE_BITS{1'b0}}),
         .dout (sequencer_out)
     );
 
@@ -24,16 +27,18 @@ module ola_search_cosim (
 
     // Clock the counter from the CCO through its clock buffer
     ola_counter_model counter (
-        .clk      (din[0]),
-        .up       (sequencer_out[15]),
-        .en       (sequencer_out[14]),
-        .sat      (sequencer_out[13]),
-        .skip     (sequencer_out[10]),
-        .rst_n    (sequencer_out[12]),
-        .strobe   (sequencer_out[11]),
-        .count    (),
-        .word     (word),
-        .up_first ()
+        .clk          (din[0]),
+        .up           (sequencer_out[15]),
+        .en           (sequencer_out[14]),
+        .sat          (sequencer_out[13]),
+        .skip         (sequencer_out[10]),
+        .rst_n        (sequencer_out[12]),
+        .strobe       (sequencer_out[11]),
+        .count        (),
+        .word         (word),
+        .up_first     (),
+        .count_enable (),
+        .up_sync      ()
     );
 
 endmodule

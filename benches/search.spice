@@ -60,8 +60,8 @@ save v(cco) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim
 * Run the search with a 300 ps step
 * Against a 5 ps step, bypass, trtol 7 and this step read the CCO about 0.7% slow, on the
 * trials and the result alike.
-echo "search bench: transient to 7.9 us"
-tran 300p 7.9u
+echo "search bench: transient to 7.4 us"
+tran 300p 7.4u
 write search.raw
 .endc
 .end

@@ -24,11 +24,20 @@ Vpt2 pt2 0 0
 Vpt1 pt1 0 0
 Vpt0 pt0 0 0
 
+* Load no stored code
+Vtl tl 0 0
+Vtc5 tc5 0 0
+Vtc4 tc4 0 0
+Vtc3 tc3 0 0
+Vtc2 tc2 0 0
+Vtc1 tc1 0 0
+Vtc0 tc0 0 0
+
 .control
 set num_threads=1
 save v(xro.clk) v(strobe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(half) v(idac5) v(idac4) v(idac3) v(idac2) v(idac1) v(idac0) v(trim_error) v(vdda)
-echo "search_fast bench: transient to 7.9 us"
-tran 100p 7.9u
+echo "search_fast bench: transient to 7.4 us"
+tran 100p 7.4u
 write search_fast.raw
 .endc
 .end

@@ -1,5 +1,6 @@
 """Whole readout on transistors."""
 
+import collections
 import os
 import pathlib
 import re
@@ -12,27 +13,46 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ola import bench, capture, kit, measure, whole  # noqa: E402
+from ola import bench, capture, cosim, kit, measure, whole  # noqa: E402
 
 ETF_AMP = "10m"
 PHASE_CODES = (4, 12)
 EXPECTED_SIGNS = (1, -1)
 SWITCH_TIME = 10.0e-6
-STOP_TIME = 17.1e-6
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8")
+STOP_TIME = 16.5e-6
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__dlclkp_1",
+               "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1")
 
-COUNTER_BITS = 8
-COUNT_ENABLE = "v(xro.xcounter.ce)"
-COUNTER_CLOCK = "v(xro.xcounter.cclk)"
+# Take the power over the first frame of the test on transistors, which starts from a stored code
+POWER_CORNER = "tt"
+POWER_FRAMES = 1
+POWER_STOP = 3.35e-6
 
 # Read the capture when the sequencer registers it, 6 clocks after each change
 FINE_READ = 6 * bench.CLOCK_PERIOD
 
-SAVED = [
-    "v(vdda)", "i(vdda)", "v(xro.clk)", "v(xro.xcounter.cclk)", COUNT_ENABLE,
-    "v(xro.xcounter.up_s)", "v(up)", "v(en)", "v(strobe)", "v(half)", "v(trim_error)",
+# Step the counter's model at the largest step that keeps the search code and totals, and the
+# transistor counter at steps that keep its flops resolved at each CCO edge
+# Against 100 ps at tt, 500 ps kept the code, the exact count and every total within one count,
+# and 1 ns moved a resolved total by 1.3 counts.
+MIXED_STEP = "500p"
+POWER_STEP = "200p"
+WHOLE_STEP = "100p"
+
+# Take d_cosim inputs up to 100 ps late, the model's output delay
+# The model samples the counter clock's leaf and the first direction flop half a cycle apart, and
+# the sequencer reads words and capture codes clocks after they settle, so a late input that stays
+# under a tenth of the fastest half cycle moves no count.
+COSIM_LATE_LIMIT = 100e-12
+
+Probes = collections.namedtuple("Probes", "clock enable direction")
+MIXED = Probes("v(cclk)", "v(ce)", "v(up_s)")
+TRANSISTOR = Probes("v(xro.xcounter.cclk)", "v(xro.xcounter.ce)", "v(xro.xcounter.up_s)")
+
+COMMON_SAVED = [
+    "v(vdda)", "i(vdda)", "v(xro.clk)", "v(up)", "v(en)", "v(strobe)", "v(half)", "v(trim_error)",
     "v(idac5)", "v(idac4)", "v(idac3)", "v(idac2)", "v(idac1)", "v(idac0)",
-    *(f"v(w{bit})" for bit in range(COUNTER_BITS)), "v(xro.ctrl)", "v(up_s1)", "v(window)",
+    *(f"v(w{bit})" for bit in range(bench.COUNTER_BITS)), "v(xro.ctrl)", "v(up_s1)", "v(window)",
     *(f"v({name})" for name in capture.OUTPUTS),
 ]
 
@@ -43,42 +63,65 @@ def phase_source(bit, first, second, vdd):
             f"{SWITCH_TIME + 1e-9:.9g} {level[1]})")
 
 
-def write_deck(folder, header, netlist, vdd):
-    # Include the readout and its sequencer
+def trim_sources(vdd, code):
+    """Sources of the stored-code inputs: no code to load, or one code loaded at the start."""
+    load = 0.0 if code is None else vdd
+    lines = [f"Vtl tl 0 pwl(0 0 1u {load})"]
+    for bit in range(bench.CODE_BITS - 1, -1, -1):
+        level = vdd if code is not None and (code >> bit) & 1 else 0.0
+        lines.append(f"Vtc{bit} tc{bit} 0 pwl(0 0 1u {level})")
+    return lines
+
+
+def write_deck(folder, name, header, netlist, vdd, mixed, stop, step, code=None):
+    # Include the readout and its sequencer, with the counter as its model or on transistors
+    if mixed:
+        parts = [
+            f'.model ola_whole_model d_cosim simulation="ivlng" '
+            f'sim_args=["{ROOT / "build/ola_whole_cosim.vvp"}"] delay=100p',
+            f".include {ROOT / 'benches/readout_mixed.spice'}",
+            f".include {ROOT / 'benches/whole_mixed.spice'}",
+        ]
+        probes = MIXED
+    else:
+        parts = [
+            f'.model ola_sequencer_model d_cosim simulation="ivlng" '
+            f'sim_args=["{ROOT / "build/ola_sequencer_cosim.vvp"}"] delay=100p',
+            f".include {ROOT / 'benches/whole.spice'}",
+        ]
+        probes = TRANSISTOR
     lines = [
-        "Whole readout, fixed phase at 22.5 and 67.5 degrees",
+        f"Whole readout, fixed phase at 22.5 and 67.5 degrees, {name}",
         f".include {header}",
         f".include {netlist}",
         f".include {folder / 'bench_cells.spice'}",
         f".param etf_amp={ETF_AMP}",
-        f'.model ola_sequencer_model d_cosim simulation="ivlng" '
-        f'sim_args=["{ROOT / "build/ola_sequencer_cosim.vvp"}"] delay=100p',
         f".include {ROOT / 'benches/models.spice'}",
         f".include {ROOT / 'benches/etf.spice'}",
         f".include {ROOT / 'benches/sequencer_io.spice'}",
         f".include {ROOT / 'circuits/ola_core.spice'}",
         f".include {ROOT / 'circuits/ola_readout.spice'}",
         f".include {ROOT / 'benches/stimulus.spice'}",
-        f".include {ROOT / 'benches/whole.spice'}",
+        *parts,
         f"Vmode mode 0 pwl(0 0 1u {vdd})",
         ".option bypass=1",
     ]
     lines += [phase_source(bit, *PHASE_CODES, vdd) for bit in range(5)]
+    lines += trim_sources(vdd, code)
 
     # Run with device bypass and the usual trtol of 7, which ngspice lowers to 1 for d_cosim
-    # The 100 ps step keeps the counter's flops resolved at each CCO edge, because a 300 ps step
-    # let them jump between states.
+    saved = COMMON_SAVED + list(probes)
     lines += [
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
-        "save " + " ".join(SAVED),
-        f"tran 100p {STOP_TIME:.9g}",
-        "write top.raw",
+        "save " + " ".join(saved),
+        f"tran {step} {stop:.9g}",
+        f"write {name}.raw",
         ".endc",
         ".end",
     ]
-    deck = folder / "top.spice"
+    deck = folder / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -86,20 +129,31 @@ def write_deck(folder, header, netlist, vdd):
 def run_ngspice(deck, folder):
     print(f"running ngspice on {deck}", flush=True)
     begun = clock.time()
-    with open(folder / "top.log", "w") as log:
+    before = os.times()
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
-    # Fail on an error or an interrupted run
-    log_text = (folder / "top.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.M) or "simulation interrupted" in log_text.lower():
-        tail = "\n".join(log_text.splitlines()[-20:])
+    # Fail on an error, an interrupted run or an input that reached the Verilog too late
+    log_text = log_path.read_text(errors="replace")
+    try:
+        late, rest = cosim.late_inputs(log_text)
+    except measure.MeasureError as error:
+        raise SystemExit(f"ngspice log of {deck.name}: {error}")
+    if result.returncode != 0 or re.search(r"^\s*Error", rest, re.M) or "simulation interrupted" in rest.lower():
+        tail = "\n".join(rest.splitlines()[-20:])
         raise SystemExit(f"ngspice failed (exit {result.returncode}):\n{tail}")
-    children = os.times()
-    print(f"ngspice took {clock.time() - begun:.0f} s wall, "
-          f"{children.children_user + children.children_system:.0f} s CPU", flush=True)
+    latest = max(late, default=0.0)
+    print(f"{len(late)} late d_cosim inputs, the latest by {latest * 1e12:.1f} ps", flush=True)
+    if latest > COSIM_LATE_LIMIT:
+        raise SystemExit(f"a d_cosim input reached the Verilog {latest * 1e12:.1f} ps late, "
+                         f"more than {COSIM_LATE_LIMIT * 1e12:.0f} ps")
+    after = os.times()
+    used = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    print(f"ngspice took {clock.time() - begun:.0f} s wall, {used:.0f} s CPU", flush=True)
 
 
-def captured(run, window, total):
+def captured(run, window, total, probes):
     """Captured total of one window, its total resolved over the counted edges, and each change's error."""
     start, stop = window
     changes = bench.direction_changes(run, start, stop)
@@ -109,15 +163,15 @@ def captured(run, window, total):
         bench.require_run_until(run, at, "the capture is read")
         bits = {name: int(run.levels(f"v({name})", [at])[0]) for name in capture.OUTPUTS}
         values.append(capture.decode(bits)[1])
-    resolved = bench.edge_resolved_total(run, changes, start - 10 * bench.CLOCK_PERIOD,
-                                         stop + 20 * bench.CLOCK_PERIOD, COUNTER_CLOCK, COUNT_ENABLE)
-    true = bench.catching_fractions(run, changes, COUNTER_CLOCK, "v(up_s1)")
+    first, last = bench.counted_bounds(start, stop)
+    resolved = bench.edge_resolved_total(run, changes, first, last, probes.clock, probes.enable)
+    true = bench.catching_fractions(run, changes, probes.clock, "v(up_s1)")
     offsets = [value - fraction for value, fraction in zip(values, true)]
     return bench.captured_total(total, changes, values), resolved, offsets
 
 
-def analyse(path):
-    """Figures of the top bench from its raw file."""
+def analyse(path, probes):
+    """Figures of the whole-circuit test from its raw file, with the search code found."""
     with bench.stopping():
         run = whole.Run(path)
 
@@ -130,7 +184,8 @@ def analyse(path):
         trim = bench.trim_state(run, first, first - 128 * bench.CLOCK_PERIOD, first, "v(xro.clk)")
 
         # Total the windows at the two phases
-        totals = [bench.window_total(run, start, stop, bits=COUNTER_BITS, prefix="w", enable=COUNT_ENABLE)
+        totals = [bench.window_total(run, start, stop, prefix="w", enable=probes.enable, clock=probes.clock,
+                                     direction=probes.direction)
                   for start, stop in windows]
         (total_a, resolved_a, counted_a), (total_b, resolved_b, counted_b) = totals
         sign_errors = bench.sign_errors([window.total for window in totals], EXPECTED_SIGNS)
@@ -140,12 +195,13 @@ def analyse(path):
         # Add each change's captured fraction to the raw totals
         # A capture code that no CCO phase can give leaves the captured figures out.
         try:
-            captures = [captured(run, window, window_total.total) for window, window_total in zip(windows, totals)]
+            captures = [captured(run, window, window_total.total, probes)
+                        for window, window_total in zip(windows, totals)]
         except (capture.CaptureError, measure.MeasureError) as error:
             print(f"capture not measured: {error}")
             captures = None
 
-        # Average the readout power while counting
+        # Average the supply power of the analog blocks while counting
         power = bench.mean_power(run, windows)
 
     # Print the figures
@@ -163,7 +219,7 @@ def analyse(path):
     print(f"counted_22 = {counted_a}")
     print(f"counted_67 = {counted_b}")
     print(f"count_errors = {count_errors}")
-    print(f"readout_power_mw = {power * 1e3:.5f}")
+    print(f"analog_power_mw = {power * 1e3:.5f}")
     if captures is not None:
         (captured_a, edge_a, offsets_a), (captured_b, edge_b, offsets_b) = captures
         offsets = offsets_a + offsets_b
@@ -176,18 +232,64 @@ def analyse(path):
         print(f"capture_offset_cycles = {centre:.4f}")
         print(f"capture_spread_steps = {max(abs(value - centre) for value in offsets) * capture.STEPS:.3f}")
         print(f"capture_error_steps = {max(errors) * capture.STEPS / 2:.3f}")
+    return trim.code
+
+
+def power_window(run, frames=POWER_FRAMES):
+    """The first frames of the test, from the strobe that starts the count."""
+    enable = run.edges("v(en)")
+    if enable.size == 0:
+        raise measure.MeasureError("the test's count enable never rises")
+    strobes = run.edges("v(strobe)")
+    strobes = strobes[strobes > enable[0]]
+    if strobes.size == 0:
+        raise measure.MeasureError("no strobe after the count enable rises")
+    start = float(strobes[0])
+    return start, start + frames * 64 * bench.CLOCK_PERIOD
+
+
+def analyse_power(path, code):
+    """Readout power on transistors over the first frame of the test at a loaded code."""
+    with bench.stopping():
+        run = whole.Run(path)
+        window = power_window(run)
+        loaded = bench.code_at(run, window[0])
+        if loaded != code:
+            raise measure.MeasureError(f"the sequencer holds code {loaded}, not the loaded code {code}")
+        power = bench.mean_power(run, [window])
+    print(f"power_code = {loaded}")
+    print(f"readout_power_mw = {power * 1e3:.5f}")
 
 
 def main():
     folder, header, netlist, vdd = kit.command_bench(BENCH_CELLS)
-    image = ROOT / "build/ola_sequencer_cosim.vvp"
-    if not image.exists():
-        raise SystemExit(f"{image} is missing: run make rtl first")
+    for image in ("ola_whole_cosim.vvp", "ola_sequencer_cosim.vvp"):
+        if not (ROOT / "build" / image).exists():
+            raise SystemExit(f"build/{image} is missing: run make rtl first")
 
-    deck = write_deck(folder, header, netlist, vdd)
+    # Run the whole test on transistors, counter included, outside CI
+    if sys.argv[1:] == ["whole"]:
+        deck = write_deck(folder, "whole", header, netlist, vdd, mixed=False, stop=STOP_TIME, step=WHOLE_STEP)
+        run_ngspice(deck, folder)
+        print("reading whole.raw", flush=True)
+        analyse(folder / "whole.raw", TRANSISTOR)
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"unknown arguments {sys.argv[1:]}: give none, or whole")
+
+    # Run the test with the counter's model, search included
+    deck = write_deck(folder, "top", header, netlist, vdd, mixed=True, stop=STOP_TIME, step=MIXED_STEP)
     run_ngspice(deck, folder)
     print("reading top.raw", flush=True)
-    analyse(folder / "top.raw")
+    code = analyse(folder / "top.raw", MIXED)
+
+    # Run the first frame of the test on transistors from the code that the search found
+    if os.environ.get("SIGNOFF_CORNER") == POWER_CORNER:
+        deck = write_deck(folder, "power", header, netlist, vdd, mixed=False, stop=POWER_STOP,
+                          step=POWER_STEP, code=code)
+        run_ngspice(deck, folder)
+        print("reading power.raw", flush=True)
+        analyse_power(folder / "power.raw", code)
 
 
 if __name__ == "__main__":

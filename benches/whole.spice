@@ -1,9 +1,9 @@
 * Whole readout with sequencer and ETF
 
 * Place the sequencer
-* The including deck must include stimulus.spice and define the sources of mode and pt4..pt0,
-* etf_amp, and the models ola_sequencer_model, ola_to_digital and ola_to_analog.
-Xseq vddd 0 clk rst_n start mode pt4 pt3 pt2 pt1 pt0 w7 w6 w5 w4 w3 w2 w1 w0
+* The including deck must include stimulus.spice and define the sources of mode, pt4..pt0,
+* tl and tc5..tc0, etf_amp, and the models ola_sequencer_model, ola_to_digital and ola_to_analog.
+Xseq vddd 0 clk rst_n start mode pt4 pt3 pt2 pt1 pt0 tl tc5 tc4 tc3 tc2 tc1 tc0 w7 w6 w5 w4 w3 w2 w1 w0
 + b0_p1 b0_p3 b0_p5 b1_p1 b1_p3 b1_p5 b2_p1 b2_p3 b2_p5 b3_p1 b3_p3 b3_p5 tr tf parity
 + drive up en sat cnt_rst_n strobe skip window idac5 idac4 idac3 idac2 idac1 idac0 half trim_error busy
 + ola_sequencer_io

@@ -12,6 +12,13 @@ Xcapture vdd vss ctrl ph1 ph3 ph5 clk up up_s1 window
 + b0_p1 b0_p3 b0_p5 b1_p1 b1_p3 b1_p5 b2_p1 b2_p3 b2_p5 b3_p1 b3_p3 b3_p5 tr tf parity ola_capture
 
 * Add the estimated wire loads
+Xwires vss up en sat skip rst_n strobe q0 q1 q2 q3 q4 q5 q6 q7 w0 w1 w2 w3 w4 w5 w6 w7 up_s1 window
++ b0_p1 b0_p3 b0_p5 b1_p1 b1_p3 b1_p5 b2_p1 b2_p3 b2_p5 b3_p1 b3_p3 b3_p5 tr tf parity ola_readout_wires
+.ends ola_readout
+
+* Estimated wire loads of the readout's signals
+.subckt ola_readout_wires vss up en sat skip rst_n strobe q0 q1 q2 q3 q4 q5 q6 q7 w0 w1 w2 w3 w4 w5 w6 w7 up_s1 window
++ b0_p1 b0_p3 b0_p5 b1_p1 b1_p3 b1_p5 b2_p1 b2_p3 b2_p5 b3_p1 b3_p3 b3_p5 tr tf parity
 Cw_up up vss 10f
 Cw_en en vss 10f
 Cw_sat sat vss 10f
@@ -51,4 +58,4 @@ Cw_b3_p5 b3_p5 vss 5f
 Cw_tr tr vss 5f
 Cw_tf tf vss 5f
 Cw_parity parity vss 5f
-.ends ola_readout
+.ends ola_readout_wires

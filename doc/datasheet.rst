@@ -61,7 +61,7 @@ A conversion runs these steps:
      - reset, counts up for 32 clocks between two strobes, saturates at 64, word read 13 clocks
        after the second strobe
    * - Settle
-     - rest of the frame and 2 frames
+     - rest of the frame and 2 frames, or 1 frame after a stored code
      - drive
      - held in reset, half-LSB cell on
    * - Fixed phase (test)
@@ -75,6 +75,11 @@ or more (bit 6 of the word) means the CCO runs above 150 MHz, and the bit is cle
 search that ends at code 0 with bit 6 set, or at code 63 with bit 6 clear, raises trim_error. The heater keeps its
 mean power during the search, so the IDAC also absorbs the ETF's DC output and the gm stage's
 offset. After the search the half-LSB cell centres the remaining error.
+
+A conversion started with trim_load high takes trim_code as its IDAC code, with the half-LSB
+cell on, and skips the pre-settle frame and the search. It settles for one frame and then trims
+no further, so you use it with a code that an earlier search at the same supply and temperature
+returned.
 
 The sequencer raises window from 2 clocks before to 8 clocks after each change of the reference
 in the fixed-phase test, for the phase capture, which is not built yet. It holds skip low in the
@@ -148,6 +153,9 @@ ola_sequencer (rtl/ola_sequencer.sv), clocked at 75 MHz:
    * - phase_test[4:0]
      - input
      - phase code of the fixed-phase test, clipped to 16
+   * - trim_load, trim_code[5:0]
+     - input
+     - with trim_load high at the start, load trim_code in place of the search
    * - word[7:0]
      - input
      - the counter's latched word

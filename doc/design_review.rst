@@ -257,3 +257,28 @@ the model.
      - The sign chain written once, the sweep's control current given the ETF path's sign, and a
        model run on the bench ETF's waveform at 45 degrees that must converge.
      - Model bench (ETF-waveform sweep), sequencer bench: to come.
+
+Fifth review: the sign-off's cost
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - The sign-off took 452 CPU-minutes, because the whole-circuit bench ran the counter's
+       1057 transistors at every time point at every corner, and CI may run on two cores of a
+       machine half as fast.
+     - blocker for landing
+     - The whole-circuit bench runs the counter as its cycle-true model behind its transistor
+       clock path and first direction flop, with every analog block and the capture on
+       transistors. A second pass at tt runs every block on transistors from the searched code
+       for the power row. The counter bench clocks the transistor counter from the real CCO at
+       every corner, and the all-transistor whole circuit is a make target with recorded figures.
+     - The README's CPU time per bench and the sign-off's wall time; own row
+       counter_model_exact on the mixed bench; counter_exact on the counter bench.

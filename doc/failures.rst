@@ -244,3 +244,38 @@ ss_cold at 240 MHz loses codes, and ff_hot reads a DNL of 0.51 and 0.72 step at 
 from ctrl, which the lag cannot afford. Along the way, a transmission-gate latch with a weak
 static keeper stuck the kit NAND near 0.5 V at ss_cold, and an unstarved first stage left bank
 0's gate pulse below half the supply.
+
+Sequencer idle behind a 39-bit d_cosim port
+-------------------------------------------
+The stored-code inputs widened the sequencer's one bridged input vector from 32 to 39 bits,
+and every whole-circuit deck then ran with the sequencer's outputs held low. d_cosim's Icarus
+shim passes at most 32 bits a port: a one-port check with a pulse on its 33rd bit gave no output
+edge, while the same check at 32 bits passed it. The clock and reset sat in the lost bits. The
+capture's code now has a port of its own, and the mixed bench's counter clock a third, since the
+shim fills several ports in their declared order.
+
+Reset test out of date with the word input
+------------------------------------------
+The sequencer's reset testbench still drove the msb port after the word input had replaced it,
+so it did not compile. It now drives the word and the capture's code, and holds every input
+unknown in reset.
+
+Counter model's direction taken in a race
+-----------------------------------------
+In the first mixed whole-circuit runs the model's raw totals moved with the time step while
+its own exactness row read 0 counts: 55 and −41 at 200 ps, 51 and −42 at 300 ps, 50 and −52 at
+400 ps and 53 and −46 at 500 ps (top bench, tt), against edge-resolved totals of 53.3 to 54.0 and
+−41.0 to −42.4. The model's second direction flop sampled the transistor flop's up_s1 on the same
+rising edge of the counter clock that makes up_s1 change, and behind the bridges d_cosim delivers
+those two events in either order, so the model turned its direction a cycle early at some
+changes. The model now holds up_s1 from the falling edge and passes it on at the next rising
+edge, where up_s1 has settled. The transistor counter's second flop gets the same value.
+
+Icarus shim reports taken for errors
+------------------------------------
+The mixed bench's log check failed every run on lines such as "Error: time reversal
+(2.403893e-06->2.403871194e-06) in Icarus Shim VPI!" and on d_cosim's "XSPICE time is behind
+vtime". Both appear when ngspice steps back after the Verilog has run ahead, and the input then
+reaches the Verilog a little late (at most 41 ps at tt at steps of 300 ps to 1 ns). The bench now
+reads each report's two times, fails on any other error line or on a report it cannot parse, and
+fails a run whose latest input is more than 100 ps late.

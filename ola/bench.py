@@ -9,9 +9,13 @@ from ola import measure, raw
 
 CLOCK_PERIOD = 1.0 / 75e6
 TARGET_HZ = 150e6
-COUNTER_BITS = 7
+COUNTER_BITS = 8
 CODE_BITS = 6
 WINDOW_CLOCKS = 256
+
+# Read the counter 20 clocks after a window closes, and count edges from 10 clocks before it opens
+READ_AFTER_CLOCKS = 20
+COUNT_BEFORE_CLOCKS = 10
 
 Totals = collections.namedtuple("Totals", "total resolved counted")
 Trim = collections.namedtuple("Trim", "frequency code trim_error")
@@ -131,17 +135,18 @@ def counted_total(run, start, stop, clock="v(xro.xcounter.cclk)", enable="v(xro.
 
 
 def window_total(run, start, stop, bits=COUNTER_BITS, period=CLOCK_PERIOD, prefix="q",
-                 enable="v(xro.xcounter.ce)"):
-    """Raw counter total, resolved total and counted edges of one counting window.
-
-    The counter is read 20 clocks after the window closes, and the edges are counted from
-    10 clocks before it opens to that reading.
-    """
-    read_at = stop + 20 * period
+                 enable="v(xro.xcounter.ce)", clock="v(xro.xcounter.cclk)", direction="v(xro.xcounter.up_s)"):
+    """Raw counter total, resolved total and counted edges of one counting window."""
+    first, read_at = counted_bounds(start, stop, period)
     total = counter_total(run, read_at, bits, prefix)
     resolved = resolved_total(run, start, stop)
-    counted = counted_total(run, start - 10 * period, read_at, enable=enable)
+    counted = counted_total(run, first, read_at, clock, enable, direction)
     return Totals(total, resolved, counted)
+
+
+def counted_bounds(start, stop, period=CLOCK_PERIOD):
+    """Span over which a window's counted edges are taken, ending where its counter is read."""
+    return start - COUNT_BEFORE_CLOCKS * period, stop + READ_AFTER_CLOCKS * period
 
 
 def sign_errors(totals, signs):

@@ -8,6 +8,8 @@ module ola_sequencer #(
     input  logic       start,
     input  logic       mode,
     input  logic [4:0] phase_test,
+    input  logic       trim_load,
+    input  logic [5:0] trim_code,
     input  logic [7:0] word,
     input  logic [FINE_BITS-1:0] fine,
     output logic       drive,
@@ -170,11 +172,20 @@ module ola_sequencer #(
                     up        <= 1'b0;
                     cnt_rst_n <= 1'b0;
                     if (start) begin
-                        state      <= PRESETTLE;
                         busy       <= 1'b1;
                         trim_error <= 1'b0;
-                        half       <= 1'b0;
-                        idac       <= '0;
+
+                        // Take a stored code in place of the search and settle for one frame
+                        if (trim_load) begin
+                            state       <= SETTLE;
+                            idac        <= trim_code;
+                            half        <= 1'b1;
+                            frames_left <= 2'd0;
+                        end else begin
+                            state <= PRESETTLE;
+                            half  <= 1'b0;
+                            idac  <= '0;
+                        end
                     end
                 end
 

@@ -77,6 +77,12 @@ def load(name):
     return module
 
 
+def run_top(path):
+    """Analyse a synthetic run whose counter probes carry the transistor counter's names."""
+    top = load("top")
+    return top.analyse(path, top.TRANSISTOR)
+
+
 # Build a synthetic top bench run
 # Half comes on at 100 clocks, after a 64-clock enable pulse of the search. Each window runs
 # from the strobe 4 clocks after the enable rises to the strobe 4 clocks after it falls. The
@@ -112,7 +118,7 @@ TOP_LINES = [
     "counted_22 = 54",
     "counted_67 = -38",
     "count_errors = 5",
-    "readout_power_mw = 0.45000",
+    "analog_power_mw = 0.45000",
     "captured_22 = 55.0000",
     "captured_67 = -43.0000",
     "edge_resolved_22 = 54.0000",
@@ -187,7 +193,7 @@ def top_run(top_raw):
 def test_top_prints_figures(top_raw, capsys):
     print("top bench figures from a synthetic run")
     capsys.readouterr()
-    load("top").analyse(top_raw)
+    run_top(top_raw)
     assert capsys.readouterr().out.splitlines() == TOP_LINES
 
 
@@ -196,7 +202,7 @@ def test_top_undecoded_capture_leaves_captured_figures_out(tmp_path, capsys):
     waves.logic("v(b2_p3)", [], initial=0)
     path = waves.write(tmp_path / "top.raw")
     capsys.readouterr()
-    load("top").analyse(path)
+    run_top(path)
     lines = capsys.readouterr().out.splitlines()
     assert "capture not measured: bank 2 holds (0, 0, 0) for ph1, ph3, ph5, which is no sector" in lines
     assert not any(line.startswith("captured_") or line.startswith("capture_error") for line in lines)
@@ -237,7 +243,7 @@ def test_strobe_missing_from_a_window_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no strobe inside the enable from 1.9467 us or after it ends"):
         bench.counting_windows(whole.Run(path), SEARCH_END, 2, strobe="v(strobe)")
     with pytest.raises(SystemExit, match="no strobe inside the enable"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def window_totals(run):
@@ -326,7 +332,7 @@ def test_top_missing_vector_fails(tmp_path):
     with pytest.raises(raw.RawError, match=r"vector v\(en\) is not in the raw file"):
         bench.counting_windows(whole.Run(path), SEARCH_END, 2)
     with pytest.raises(SystemExit, match=r"vector v\(en\) is not in the raw file"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def test_top_without_windows_fails(tmp_path):
@@ -334,13 +340,13 @@ def test_top_without_windows_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="expected 2 counting windows, found 0 starts and 0 ends"):
         bench.counting_windows(whole.Run(path), SEARCH_END, 2)
     with pytest.raises(SystemExit, match="expected 2 counting windows, found 0 starts and 0 ends"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def test_top_one_window_fails(tmp_path):
     path = top_waves(enable=[(20 * T, 84 * T), WINDOWS[0]]).write(tmp_path / "top.raw")
     with pytest.raises(SystemExit, match="expected 2 counting windows, found 1 starts and 1 ends"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def test_enable_high_at_search_end_fails(tmp_path):
@@ -353,7 +359,7 @@ def test_top_window_of_wrong_length_fails(tmp_path):
     strobes = [24 * T, 88 * T, *WINDOWS[0], WINDOWS[1][0], WINDOWS[1][1] - 2 * T, 734 * T]
     path = top_waves(strobes=strobes).write(tmp_path / "top.raw")
     with pytest.raises(SystemExit, match="counting window of 254.00 clocks, not 256"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def test_undecided_counter_bit_fails(tmp_path):
@@ -363,7 +369,7 @@ def test_undecided_counter_bit_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="undecided logic level 0.900 V"):
         window_totals(whole.Run(path))
     with pytest.raises(SystemExit, match="undecided logic level"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 def test_top_run_ending_early_fails(tmp_path):
@@ -373,7 +379,7 @@ def test_top_run_ending_early_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="the run ends at 9.5467 us, before the counter is read at 9.6800 us"):
         bench.window_total(run, *WINDOWS[1], bits=8, prefix="w", enable="v(xro.xcounter.ce)")
     with pytest.raises(SystemExit, match="before the counter is read"):
-        load("top").analyse(path)
+        run_top(path)
 
 
 # Build a synthetic search bench run

@@ -35,7 +35,7 @@ module counter_model_tb;
     logic [7:0] count_at_take;
 
     // Record the count at every falling edge on which the word is taken
-    always @(negedge clk) if (dut.latch) count_at_take = count;
+    always @(negedge clk) if (dut.tail.latch) count_at_take = count;
 
     initial begin
         // first count, so that the word holds something other than zero

@@ -8,6 +8,8 @@ module sequencer_search_tb;
     logic       start = 1'b0;
     logic       mode = 1'b1;
     logic [4:0] phase_test = 5'd4;
+    logic       trim_load = 1'b0;
+    logic [5:0] trim_code = 6'd0;
     logic [7:0] word;
     logic       drive, up, en, sat, skip, window, cnt_rst_n, strobe, half, trim_error, busy;
     logic [5:0] idac;
@@ -78,6 +80,8 @@ module sequencer_search_tb;
     real        expected;
     integer     best;
     integer     lowest;
+    integer     stored_clocks;
+    bit         searched = 0;
 
     initial begin
         // Search lands on the largest code below 150 MHz, within a count of the threshold
@@ -149,6 +153,28 @@ module sequencer_search_tb;
         run_search(20.0, 1.0, code);
         check(code == 63, $sformatf("slow search ends at code %0d", code));
         check(trim_error, "trim error on slow CCO");
+
+        // Stored code: no search, the code and half cell at once, the test after one frame
+        rst_n = 1'b0;
+        start = 1'b0;
+        repeat (3) @(posedge clk);
+        trim_code = 6'd37;
+        trim_load = 1'b1;
+        rst_n = 1'b1;
+        start = 1'b1;
+        @(posedge busy);
+        @(negedge clk);
+        check(idac == 6'd37 && half && !trim_error, $sformatf("stored code %0d and half cell at start", idac));
+        stored_clocks = 0;
+        while (!en) begin
+            @(negedge clk);
+            stored_clocks++;
+            if (sat || dut.state == 3'd2) searched = 1;
+        end
+        check(!searched, "no search with a stored code");
+        check(stored_clocks == 64, $sformatf("test starts %0d clocks after a stored code, not 64", stored_clocks));
+        check(idac == 6'd37, "stored code held in the test");
+        trim_load = 1'b0;
 
         // Trim only: sequencer goes idle after the settle frames
         mode = 1'b0;

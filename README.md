@@ -32,6 +32,7 @@ high until the conversion ends, so you can hold start high or pulse it for one c
 | start | high for at least one clock while busy is low, to start |
 | mode | 0 to trim the CCO and stop; 1 to trim and then run the fixed-phase test |
 | phase_test[4:0] | the test's reference phase in steps of 5.625 degrees (0 to 16, larger codes read as 16) |
+| trim_load, trim_code[5:0] | trim_load high at the start loads trim_code in place of the search |
 
 | Output | Meaning |
 |---|---|
@@ -40,7 +41,10 @@ high until the conversion ends, so you can hold start high or pulse it for one c
 | w0 to w7 (ola_readout) | the counter's word, two's complement, latched at the strobe that ends each group of the test; read it in the held frame |
 
 Every conversion first toggles the heater for one frame, then searches the IDAC code MSB first in
-six steps of 48 clocks and settles for two frames with the half-LSB cell on. With mode 0 busy
+six steps of 48 clocks and settles for two frames with the half-LSB cell on. A conversion started
+with trim_load high skips the pre-settle frame and the search, takes trim_code with the half-LSB
+cell on and settles for one frame. Use it with a code that a search at the same supply and
+temperature returned. With mode 0 busy
 then falls. With mode 1 the test counts four frames against the reference of phase_test and holds
 one frame, in which you read the counter. It then repeats with the phase_test that is set at the
 end of the held frame, for as long as mode stays high. Lower mode during a test to end it after
