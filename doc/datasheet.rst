@@ -214,9 +214,10 @@ Blocks
        saturation at 64, a count enable loaded from en at each synchronised strobe (the
        sequencer holds en steady around the strobe), eight dfxtp word flops on a gated
        falling-edge clock
-     - counts 30 up and down and saturates at 64 at 400 MHz; masks one edge for each of six
-       changes of skip, latches a first word of 0 and six coherent words while running at
-       240 MHz, at every corner (counter bench, schematic)
+     - counts 30 up and down and saturates at 64 at 400 MHz; clocked by the CCO swept from
+       below 73 MHz to above 276 MHz, counts every edge, masks one edge for each of six changes
+       of skip and latches a first word of 0, six coherent words and the final count, at every
+       corner (counter bench, schematic)
    * - ola_capture
      - a pulse at each change of up, four banks of hand-made NMOS-switch latches on ph1, ph3 and
        ph5 closed a quarter ring stage apart by copies of the ring's stage (bank K carries K more

@@ -94,3 +94,39 @@ def signed(value, bits):
     if not 0 <= value < (1 << bits):
         raise MeasureError(f"{value} does not fit {bits} bits")
     return value - (1 << bits) if value >= (1 << (bits - 1)) else value
+
+
+def frequency_range(edges, start, stop):
+    """Lowest and highest frequency of the whole cycles between two times, from rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two edges between {start:.4g} s and {stop:.4g} s")
+    periods = np.diff(inside)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times must increase")
+    return 1.0 / float(np.max(periods)), 1.0 / float(np.min(periods))
+
+
+def one_event_each(times, events, end):
+    """The one event that follows each time before the next time (before end for the last)."""
+    times = np.asarray(times, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no times to find events after")
+    if np.any(np.diff(times) <= 0) or end <= times[-1]:
+        raise MeasureError("times must increase and end must follow them")
+    limits = np.append(times[1:], end)
+    found = []
+    for after, before in zip(times, limits):
+        inside = events[(events > after) & (events < before)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} events between {after:.4g} s and {before:.4g} s, not one")
+        found.append(float(inside[0]))
+    return np.array(found)
+
+
+def wrapped(value, bits):
+    """A difference of unsigned words taken modulo 2**bits, from -2**(bits - 1) up."""
+    span = 1 << bits
+    return int((int(value) + span // 2) % span - span // 2)

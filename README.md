@@ -57,8 +57,10 @@ Every figure comes from schematic simulation (junction areas and estimated wire 
 layout yet) at the five corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
 −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot (1.98 V, 125 C). They come
 from one `signoff run` of the tree of the commit that brought the phase capture in, the run that
-CI makes. The search bench runs the counter as its cycle-true model in d_cosim, and the top
-bench runs the whole readout, counter and capture included, on transistors.
+CI makes. The counter rows come from later runs of the counter bench alone, one corner at a time,
+after its second part moved onto the CCO. The search bench runs the counter as its cycle-true
+model in d_cosim, and the top bench runs the whole readout, counter and capture included, on
+transistors.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
@@ -73,7 +75,7 @@ bench runs the whole readout, counter and capture included, on transistors.
 | bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
 | power | at most 0.6 mW at tt | 0.496 mW (tt); 0.846 mW at ff_hot, where no limit applies | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
-| counter_exact (own row) | 0 counts | 0 at every corner | top |
+| counter_exact (own row) | 0 counts | 0 at every corner, with the CCO swept from below 73 MHz to above 276 MHz | counter |
 | counter_speed, counter_skip, counter_first_word, counter_word (own rows) | 0 counts each | 0 at every corner | counter |
 | etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV | etf |
 | ctrl_headroom (own row) | at least 0.45 V | 0.523 V (ff_hot) | lag |
@@ -182,7 +184,7 @@ The gm, idac and cco benches feed none, and you run them with `make sim-BENCH`.
 | search | about 117 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
 | lag | about 240 s | 5 |
 | capture | about 220 s | 5 |
-| counter | about 205 s | 5 |
+| counter | 188 (ss_hot) to 234 s (tt), run alone one corner at a time | 5 |
 | etf | about 4 s | 5 |
 | startup, bias_loop | a few seconds each | 5 each |
 | sequencer_reset | about 1 s | 1 |
