@@ -17,10 +17,13 @@ its code 6 clocks later.
 
 Every figure below comes from schematic simulation in ngspice with the sky130A models, junction
 areas on every device and 10 fF of estimated wire capacitance on every net between blocks. No
-block is drawn yet. Each figure names the bench and corner that made it. The top bench runs the
-counter on transistors with a 100 ps step. The search bench, which runs the mismatch samples,
+block is drawn yet. Each figure names the bench and corner that made it. The top bench runs
+every analog block and the capture on transistors, with the counter's clock path and first
+direction flop on transistors and the rest of the counter as its cycle-true model in d_cosim,
+at a 500 ps step. At tt a second pass runs everything on transistors, counter included, with a
+200 ps step, and gives the readout power. The search bench, which runs the mismatch samples,
 runs the counter as its cycle-true model with a 300 ps step, which reads the CCO about 0.7% slow
-against a 5 ps step.
+against a 5 ps step. The whole circuit on transistors at a 100 ps step runs outside CI.
 
 Operation
 ---------
@@ -248,8 +251,8 @@ leave room for the conversion's dither. These figures come from the lag bench at
 Whole circuit
 -------------
 
-The top bench runs the whole readout on transistors, counter and capture included, with the
-sequencer in d_cosim and the bench ETF at 10 mV and 45 degrees: the search, the settle frames,
+The top bench runs the whole readout with the sequencer and the counter's model in d_cosim and
+the bench ETF at 10 mV and 45 degrees: the search, the settle frames,
 then four frames at 22.5 degrees, a held frame, four frames at 67.5 degrees and a held frame. It
 reads the raw counter totals in the held frames, counts the CCO's edges in the waveform as the
 synchronised direction and count enable gate them, resolves both totals to fractions of a CCO

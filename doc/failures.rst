@@ -279,3 +279,29 @@ vtime". Both appear when ngspice steps back after the Verilog has run ahead, and
 reaches the Verilog a little late (at most 41 ps at tt at steps of 300 ps to 1 ns). The bench now
 reads each report's two times, fails on any other error line or on a report it cannot parse, and
 fails a run whose latest input is more than 100 ps late.
+
+Mixed bench's step
+------------------
+The mixed whole-circuit bench was run at tt at steps of 100 ps to 5 ns (top bench, one run each,
+with the counter model's direction taken from the falling edge):
+
+==========  ===========  ===========  ==========  ===================  ==========
+Step        Search code  CCO error    Raw totals  Resolved totals      CPU
+==========  ===========  ===========  ==========  ===================  ==========
+100 ps      36           +0.21%       56, −43     54.49, −42.11        1223 s
+300 ps      36           −0.24%       51, −42     53.35, −41.46        1025 s
+500 ps      36           −0.06%       55, −44     54.07, −42.71        963 s
+1 ns        36           −0.04%       55, −44     53.19, −42.56        941 s
+2 ns        36           −0.21%       54, −42     54.16, −41.65        881 s
+5 ns        36           −0.56%       56, −44     54.39, −42.16        883 s
+==========  ===========  ===========  ==========  ===================  ==========
+
+Every step kept the search code and the model's exact count. The CCO's edges, not the step limit,
+set most time points, so the CPU time falls by only a quarter from 100 ps to 5 ns, and the runs
+shared the machine with other runs, so their CPU times compare only roughly. The CCO reading and
+the resolved totals scatter without a trend. 500 ps is the largest step that kept the CCO
+reading within 0.3% and every total within one count of the 100 ps run: 1 ns moved the resolved
+total at 22.5 degrees by 1.3 counts, and 2 ns and 5 ns moved the CCO reading by 0.42% and 0.77%.
+Relaxing reltol to 2e-3 at 500 ps cut the CPU time to 557 s but moved the search code to 37 and
+the CCO reading to +1.80%, and the capture read a code that no phase can give, so the benches
+keep the default reltol.

@@ -152,6 +152,13 @@ on transistors for the whole search and takes longer than any other bench at one
 
     make search_fast CORNER=tt
 
+The whole circuit with every block on transistors, counter included, also runs outside CI. It
+feeds no row, and CI's top bench runs the same test with the counter's model:
+
+    make whole CORNER=ss_hot
+
+Both are configured in benches/outside.toml, beside the make targets that run them.
+
 ## Tools
 
 The project needs these tools, which it does not contain:
@@ -170,9 +177,9 @@ The project needs these tools, which it does not contain:
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and ola_readout, which wires them |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the bench ETF, the whole-circuit bench and its scripts |
+| benches/ | ngspice decks, the bench ETF, the whole-circuit bench and its scripts, the counter's model, and the configuration of the benches run outside CI |
 | ola/ | raw-file reading, frequency and cycle-phase measurement, bitstream decoding |
-| signoff/ | the sign-off configuration, the locked limits, the pending list and the configuration of the benches run outside CI |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the RTL testbench and the planted faults |
 | doc/ | datasheet, design review record, design failures |
 
