@@ -33,9 +33,8 @@ FINE_READ = 6 * bench.CLOCK_PERIOD
 
 # Step the counter's model at the largest step that keeps the search code and totals, and the
 # transistor counter at steps that keep its flops resolved at each CCO edge
-# Against 100 ps at tt, 500 ps kept the code, the exact count and every total within one count,
-# and 1 ns moved a resolved total by 1.3 counts.
-MIXED_STEP = "500p"
+# At 500 ps and above, the transistor direction flop at tt switched before its clock edge.
+MIXED_STEP = "200p"
 POWER_STEP = "200p"
 WHOLE_STEP = "100p"
 
@@ -131,15 +130,22 @@ def run_ngspice(deck, folder):
     begun = clock.time()
     before = os.times()
     log_path = deck.with_suffix(".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    error_path = deck.with_suffix(".err")
+
+    # Keep the two streams apart, because the shim writes its reports to stderr in the middle of
+    # d_cosim's lines on stdout
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=errors)
 
     # Fail on an error, an interrupted run or an input that reached the Verilog too late
-    log_text = log_path.read_text(errors="replace")
-    try:
-        late, rest = cosim.late_inputs(log_text)
-    except measure.MeasureError as error:
-        raise SystemExit(f"ngspice log of {deck.name}: {error}")
+    late, rest = [], ""
+    for path in (log_path, error_path):
+        try:
+            found, kept = cosim.late_inputs(path.read_text(errors="replace"))
+        except measure.MeasureError as error:
+            raise SystemExit(f"ngspice output {path.name}: {error}")
+        late += found
+        rest += kept + "\n"
     if result.returncode != 0 or re.search(r"^\s*Error", rest, re.M) or "simulation interrupted" in rest.lower():
         tail = "\n".join(rest.splitlines()[-20:])
         raise SystemExit(f"ngspice failed (exit {result.returncode}):\n{tail}")

@@ -278,30 +278,37 @@ The mixed bench's log check failed every run on lines such as "Error: time rever
 vtime". Both appear when ngspice steps back after the Verilog has run ahead, and the input then
 reaches the Verilog a little late (at most 41 ps at tt at steps of 300 ps to 1 ns). The bench now
 reads each report's two times, fails on any other error line or on a report it cannot parse, and
-fails a run whose latest input is more than 100 ps late.
+fails a run whose latest input is more than 100 ps late. The first sign-off with that check
+stopped at ff_cold and ff_hot on "Cosim  1.35323Error: time reversal", because ngspice's stdout
+and the shim's stderr went to one file and the shim's line landed inside d_cosim's. The bench
+now keeps the two streams in separate files.
 
 Mixed bench's step
 ------------------
 The mixed whole-circuit bench was run at tt at steps of 100 ps to 5 ns (top bench, one run each,
-with the counter model's direction taken from the falling edge):
+with the counter model's direction taken from the falling edge). The spread is the largest
+distance of a change's captured fraction from the median, against the fraction that the
+transistor direction flop shows in the waveform:
 
-==========  ===========  ===========  ==========  ===================  ==========
-Step        Search code  CCO error    Raw totals  Resolved totals      CPU
-==========  ===========  ===========  ==========  ===================  ==========
-100 ps      36           +0.21%       56, −43     54.49, −42.11        1223 s
-300 ps      36           −0.24%       51, −42     53.35, −41.46        1025 s
-500 ps      36           −0.06%       55, −44     54.07, −42.71        963 s
-1 ns        36           −0.04%       55, −44     53.19, −42.56        941 s
-2 ns        36           −0.21%       54, −42     54.16, −41.65        881 s
-5 ns        36           −0.56%       56, −44     54.39, −42.16        883 s
-==========  ===========  ===========  ==========  ===================  ==========
+==========  ===========  ==========  ==========  ===================  ==========  ========
+Step        Search code  CCO error   Raw totals  Resolved totals      Spread      CPU
+==========  ===========  ==========  ==========  ===================  ==========  ========
+100 ps      36           +0.21%      56, −43     54.49, −42.11        1.8 steps   1223 s
+200 ps      36           −0.13%      55, −41     53.77, −42.39        1.8 steps   756 s
+300 ps      36           −0.24%      51, −42     53.35, −41.46        2.2 steps   1025 s
+500 ps      36           −0.06%      55, −44     54.07, −42.71        25.7 steps  963 s
+1 ns        36           −0.04%      55, −44     53.19, −42.56        21.7 steps  941 s
+2 ns        36           −0.21%      54, −42     54.16, −41.65        26.1 steps  881 s
+5 ns        36           −0.56%      56, −44     54.39, −42.16        25.1 steps  883 s
+==========  ===========  ==========  ==========  ===================  ==========  ========
 
-Every step kept the search code and the model's exact count. The CCO's edges, not the step limit,
-set most time points, so the CPU time falls by only a quarter from 100 ps to 5 ns, and the runs
-shared the machine with other runs, so their CPU times compare only roughly. The CCO reading and
-the resolved totals scatter without a trend. 500 ps is the largest step that kept the CCO
-reading within 0.3% and every total within one count of the 100 ps run: 1 ns moved the resolved
-total at 22.5 degrees by 1.3 counts, and 2 ns and 5 ns moved the CCO reading by 0.42% and 0.77%.
-Relaxing reltol to 2e-3 at 500 ps cut the CPU time to 557 s but moved the search code to 37 and
-the CCO reading to +1.80%, and the capture read a code that no phase can give, so the benches
-keep the default reltol.
+Every step kept the search code and the model's exact count, but from 500 ps up the spread jumps
+by a whole cycle. At 500 ps the transistor flop that takes the direction (up_s1) fell between
+8.48 and 8.88 ns after the change at 14.2538 us, while the CCO's clock rose only between 8.88
+and 9.18 ns: the flop switched before its clock edge. The same run at ff_hot read a spread of
+48.8 steps. The runs shared the machine with other runs, so their CPU times compare only
+roughly, and the CCO's edges, not the step limit, set most time points. The benches use 200 ps,
+which kept the flop behind its clock at tt and every total within one count of the all-transistor
+run. Relaxing reltol to 2e-3 at 500 ps cut the CPU time to 557 s but moved the search code to 37
+and the CCO reading to +1.80%, and the capture read a code that no phase can give, so the
+benches keep the default reltol.
