@@ -267,64 +267,74 @@ cycle, and adds the captured fraction of each change to the raw totals.
      - Raw totals
      - Resolved totals
      - Captured totals
-     - Readout power
+     - Analog power
    * - tt
      - 36
-     - +0.20%
-     - 56, −41
-     - 54.41, −42.01
-     - 54.50, −42.17
-     - 0.496 mW
+     - −0.13%
+     - 55, −41
+     - 53.77, −42.39
+     - 53.67, −43.67
+     - 0.419 mW
    * - ss_cold
      - 42
-     - −2.54%
-     - 48, −36
-     - 48.20, −36.29
+     - −2.90%
+     - 49, −38
+     - 47.97, −36.87
      - no decode
-     - 0.338 mW
+     - 0.283 mW
    * - ss_hot
      - 34
-     - +0.73%
-     - 44, −36
-     - 42.38, −32.38
-     - no decode
-     - 0.423 mW
+     - +0.98%
+     - 39, −28
+     - 41.37, −31.74
+     - 40.83, −29.17
+     - 0.362 mW
    * - ff_cold
      - 35
-     - −0.65%
-     - 61, −47
-     - 60.25, −46.43
-     - 59.50, −46.92
-     - 0.647 mW
+     - −0.82%
+     - 62, −44
+     - 60.66, −46.74
+     - 60.50, −47.00
+     - 0.551 mW
    * - ff_hot
      - 27
-     - +2.02%
+     - +2.03%
      - 48, −39
-     - 47.52, −37.04
-     - 47.75, −38.25
-     - 0.846 mW
+     - 47.90, −37.30
+     - 48.00, −37.75
+     - 0.733 mW
 
-The captured totals miss the totals over the counted edges (55.12 and −41.39 at tt) by 9.3 to 9.7
-capture steps where they decode, against the 8 that one step per change would allow.
+The analog power leaves out the counter, which runs as its model in this pass. The captured
+totals miss the totals over the counted edges (54.35 and −42.77 at tt) by 6.7 (ff_hot) to 17.9
+(ss_hot) capture steps where they decode, against the 8 that one step per change would allow.
+
+At tt a second pass loads the searched code through trim_load and runs the first frame of the
+test with every block on transistors, counter included, at a 200 ps step. The readout draws
+0.499 mW there. The same test with every block on transistors at a 100 ps step (make whole,
+outside CI) gives the same search code, raw totals of 55 and −42 and resolved totals within
+0.91 count at tt, and at ss_hot a search code one lower, 33, because the trial of code 34 counts
+within a count of the threshold.
 
 With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 602 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
 (search_fast bench, tt, run outside CI on commit 910a57b with the 7-bit counter; it has not
 been run with the 8-bit counter and the capture).
 
-With a 1 mV ETF the search leaves the CCO within −2.68% (ff_cold) and +0.61% (ss_hot) of
-150 MHz at the five corners, within −2.31% and +0.92% over 12 mismatch samples at tt, and within
-−3.38% and +0.92% over 12 samples each at ss_cold and ff_hot (search bench, counter model). The
-figures of this section come from the sign-off run of this commit's tree.
+With a 1 mV ETF the search leaves the CCO within −3.28% (ss_hot) and +1.96% (ff_hot) of
+150 MHz at the five corners, within −3.74% and +0.94% over 12 mismatch samples at tt, and within
+−3.38% and +2.51% over 12 samples each at ss_cold and ff_hot (search bench, counter model). The
+figures of this section come from the sign-off run of commit 0a443dd, and the all-transistor
+figures from runs on the tree before commit f176219, whose all-transistor deck is the same.
 
 Limitations
 -----------
 
 The capture does not yet give 24 even steps at every corner: its bank spacing follows the MIM
-corner and the CCO's frequency, so the ss corners do not decode and the ff corners misread a
+corner and the CCO's frequency, so the capture bench cannot decode at the ss corners and the ff corners misread a
 sector at some phases. With four banks, N × K is 116 to 176 MHz/mV over the corners, against the
-160 that the zoom error needs. At ff_cold and ff_hot the readout draws 0.647 and 0.846 mW, above
-the 0.6 mW that the specification sets at tt, where it draws 0.496 mW. The IDAC's unit current
+160 that the zoom error needs. At ff_cold and ff_hot the readout drew 0.647 and 0.846 mW on
+transistors (sign-off of commit f192fe8), above the 0.6 mW that the specification sets at tt,
+where it draws 0.499 mW. The IDAC's unit current
 follows the reference over the corners, so the LSB in CCO frequency is largest at ff_hot, and
 that sets how large K can be made before the codes needed leave the range of 4 to 59.
 

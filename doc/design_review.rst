@@ -280,5 +280,6 @@ Fifth review: the sign-off's cost
        transistors. A second pass at tt runs every block on transistors from the searched code
        for the power row. The counter bench clocks the transistor counter from the real CCO at
        every corner, and the all-transistor whole circuit is a make target with recorded figures.
-     - The README's CPU time per bench and the sign-off's wall time; own row
-       counter_model_exact on the mixed bench; counter_exact on the counter bench.
+     - The guide's CPU time per bench and the sign-off's wall time (section Run times); own row
+       counter_model_exact on the mixed bench; counter_exact on the counter bench. The sign-off
+       still takes 182 CPU-minutes against 120, which stays on the pending list.

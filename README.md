@@ -60,45 +60,48 @@ registers the capture's code 6 clocks after it, but nothing uses that code yet. 
 Every figure comes from schematic simulation (junction areas and estimated wire loads, no drawn
 layout yet) at the five corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
 −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot (1.98 V, 125 C). They come
-from one `signoff run` of the tree of the commit that brought the phase capture in, the run that
-CI makes. The counter rows come from later runs of the counter bench alone, one corner at a time,
-after its second part moved onto the CCO. The search bench runs the counter as its cycle-true
-model in d_cosim, and the top bench runs the whole readout, counter and capture included, on
-transistors.
+from one `signoff run` of the tree of commit 0a443dd, the run that CI makes. The top bench runs
+every analog block and the capture on transistors, with the counter's clock path and first
+direction flop on transistors and the rest of the counter as its cycle-true model in d_cosim. At
+tt a second pass of the same bench runs everything on transistors, counter included, for the
+power row. The search bench runs the counter as its cycle-true model, and the counter bench runs
+the transistor counter from the CCO at every corner.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
 | phase_detect_signs | 0 wrong signs | 0 at every corner | top |
-| phase_detect_difference | at least 6 counts | 80 (ss_hot) | top |
-| function_typical | at least 6 counts | 97 (tt) | top |
-| cco_trim | within 5% of 150 MHz | −2.54% (ss_cold) | top |
-| cco_trim_mismatch | within 5%, 12 samples at tt | −2.31% to +0.92% | search |
+| phase_detect_difference | at least 6 counts | 67 (ss_hot) | top |
+| function_typical | at least 6 counts | 96 (tt) | top |
+| cco_trim | within 5% of 150 MHz | −2.90% (ss_cold) | top |
+| cco_trim_mismatch | within 5%, 12 samples at tt | −3.74% to +0.94% | search |
 | lag | at most 1.0 degree | 0.944 degrees (ss_hot) | lag |
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.835 degrees (ff_cold); spread 0.109 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
-| power | at most 0.6 mW at tt | 0.496 mW (tt); 0.846 mW at ff_hot, where no limit applies | top |
+| power | at most 0.6 mW at tt | 0.499 mW (tt, second pass on transistors) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner, with the CCO swept from below 73 MHz to above 276 MHz | counter |
+| counter_model_exact (own row) | 0 counts | 0 at every corner | top |
 | counter_speed, counter_skip, counter_first_word, counter_word (own rows) | 0 counts each | 0 at every corner | counter |
 | etf_phase_cold, etf_phase_hot, etf_amplitude (own rows) | 0 to 90 degrees; 1 mV within 1% | 38.5 and 58.1 degrees; 0.997 mV | etf |
 | ctrl_headroom (own row) | at least 0.45 V | 0.523 V (ff_hot) | lag |
 | idac_code_low, idac_code_high (own rows) | codes needed within 4 to 59 | 7.25 (ff_hot) to 55.32 (ss_cold) | lag |
-| cco_trim_search (own row) | within 5% at every corner | −2.68% (ff_cold) | search |
-| cco_trim_mismatch_corners (own row) | within 5%, 12 samples at ss_cold and ff_hot | −3.38% (ff_hot) to +0.92% | search |
+| cco_trim_search (own row) | within 5% at every corner | −3.28% (ss_hot) | search |
+| cco_trim_mismatch_corners (own row) | within 5%, 12 samples at ss_cold and ff_hot | −3.38% (ff_hot) to +2.51% (ff_hot) | search |
 | capture_steps (own row) | 24 codes | 19 (tt, 240 MHz); no decode at ss_cold and ss_hot | capture |
 | capture_dnl (own row) | at most 0.25 step | 0.56 step at tt, 1.88 at ff_hot; not monotonic at tt (240 MHz) and ff_cold | capture |
 | capture_consistency (own row) | 0 changes | 0 at tt, 9 at ff_cold, 15 at ff_hot | capture |
 | capture_near_edge (own row) | a change within 5 ps of an edge | 1.67 ps (ff_hot); not measured at ss_cold and ss_hot | capture |
 | capture_steps_times_gain (own row) | at least 160 MHz/mV | 116 (ss_hot) to 176 (ff_cold) | lag |
-| capture_totals (own row) | at most 8 steps | 9.29 (tt) to 9.73 (ff_cold); not measured at ss_cold and ss_hot | top |
+| capture_totals (own row) | at most 8 steps | 6.72 (ff_hot) to 17.91 (ss_hot); not measured at ss_cold | top |
 | zoom_error, model_agreement, noise | | not built: the model | |
 | sequencer_failures, sequencer_checks, sequencer slack and route | | not built: the model bench and the flow | |
 
-The sign-off ends in SIGNOFF OPEN: 24 of its 37 rows pass, and every row that does not stands in
-signoff/pending with its figure. The capture's rows are the new misses. Its bank spacing follows
-the MIM corner and the CCO's frequency, so the ss corners do not decode and the ff corners read
-a sector off at some phases, and four banks give N × K below 160 except at ff_cold. The tightest
+The sign-off ends in SIGNOFF OPEN: 25 of its 38 rows pass, and every row that does not stands in
+signoff/pending with its figure. The capture's bank spacing follows the MIM corner and the CCO's
+frequency, so the capture bench cannot decode at the ss corners, the top bench cannot at ss_cold,
+and the ff corners read a sector off at some phases. Four banks give N × K below 160 except at
+ff_cold. The tightest
 margins of the rows that pass are the lag (0.056 degrees below 1.0 at ss_hot), the IDAC's codes
 (3.25 codes above 4 at ff_hot, 3.68 below 59 at ss_cold) and ctrl_headroom (0.073 V at ff_hot).
 
@@ -120,19 +123,42 @@ The whole-circuit test (top bench) at each corner, 10 mV ETF at 45 degrees, afte
 The raw totals are the counter's words. The resolved totals count the CCO's cycles between the
 strobes, the captured totals add each change's captured fraction to the raw total, and the
 totals over the counted edges are what the counter would hold if it turned at each change
-itself, which the captured totals should meet.
+itself, which the captured totals should meet. The analog power excludes the counter, which
+runs as its model here. The readout power at tt, counter included, is 0.499 mW.
 
-| Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Power |
+| Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Analog power |
 |---|---|---|---|---|---|---|---|
-| tt | 36 | +0.20% | 56, −41 | 54.41, −42.01 | 54.50, −42.17 | 55.12, −41.39 | 0.496 mW |
-| ss_cold | 42 | −2.54% | 48, −36 | 48.20, −36.29 | no decode | | 0.338 mW |
-| ss_hot | 34 | +0.73% | 44, −36 | 42.38, −32.38 | no decode | | 0.423 mW |
-| ff_cold | 35 | −0.65% | 61, −47 | 60.25, −46.43 | 59.50, −46.92 | 60.27, −46.11 | 0.647 mW |
-| ff_hot | 27 | +2.02% | 48, −39 | 47.52, −37.04 | 47.75, −38.25 | 48.15, −37.45 | 0.846 mW |
+| tt | 36 | −0.13% | 55, −41 | 53.77, −42.39 | 53.67, −43.67 | 54.35, −42.77 | 0.419 mW |
+| ss_cold | 42 | −2.90% | 49, −38 | 47.97, −36.87 | no decode | | 0.283 mW |
+| ss_hot | 34 | +0.98% | 39, −28 | 41.37, −31.74 | 40.83, −29.17 | 41.61, −30.66 | 0.362 mW |
+| ff_cold | 35 | −0.82% | 62, −44 | 60.66, −46.74 | 60.50, −47.00 | 61.45, −46.30 | 0.551 mW |
+| ff_hot | 27 | +2.03% | 48, −39 | 47.90, −37.30 | 48.00, −37.75 | 48.38, −37.19 | 0.733 mW |
 
-Every raw counter total equals the CCO edges counted in the waveform by the synchronised
-direction and count enable. The 8-bit counter holds the 10 mV test's largest total, 61 counts at
-ff_cold, with room to spare.
+Every raw total equals the counter-clock edges counted in the waveform by the model's
+synchronised direction and count enable. The 8-bit counter holds the test's largest total, 62
+counts at ff_cold, with room to spare. At ss_hot one change fell 146 ps before a clock edge,
+and the capture and the direction flop decided it on different edges, which sets that corner's
+capture_totals figure.
+
+### The whole circuit on transistors
+
+`make whole` runs the same test with every block on transistors, counter included, at a 100 ps
+step. Its figures, from runs on the working tree before commit f176219, whose all-transistor
+deck is the same as 0a443dd's, stand beside the top bench's from the sign-off run of 0a443dd:
+
+| Corner | Run | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Power while counting | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | all transistors | 36 | +0.25% | 55, −42 | 54.68, −42.21 | 53.92, −42.25 | 54.64, −41.75 | 0.497 mW | 4190 s |
+| tt | counter's model | 36 | −0.13% | 55, −41 | 53.77, −42.39 | 53.67, −43.67 | 54.35, −42.77 | 0.419 mW without the counter | 713 s, and 406 s for the power pass |
+| ss_hot | all transistors | 33 | −2.88% | 44, −32 | 42.80, −32.68 | no decode | | 0.417 mW | 3990 s |
+| ss_hot | counter's model | 34 | +0.98% | 39, −28 | 41.37, −31.74 | 40.83, −29.17 | 41.61, −30.66 | 0.362 mW without the counter | 642 s |
+
+At tt the two agree to one count on the raw totals and within 0.91 count on the resolved ones.
+The model's CCO reads 0.38% slower at the 200 ps step than the transistor run at 100 ps. At
+ss_hot the search ends one code apart. From the CCO's frequency after the search, the trial of
+code 34 expects about 63.5 counts in its 32 clocks, within a count of the threshold of 64,
+so an edge more or less between its strobes decides the bit, and every later figure follows the
+code: the CCO 3.9% faster, and the raw totals 5 and 4 counts apart.
 
 ## Running it
 
@@ -185,28 +211,42 @@ The project needs these tools, which it does not contain:
 
 ## Run times
 
-CPU time of each bench at one corner, from the `signoff run` above on this machine with eight
-runs at a time (one ngspice thread a run). The sign-off runs only the benches that feed a row.
-The gm, idac and cco benches feed none, and you run them with `make sim-BENCH`.
+CPU time of each bench a run, from the sign-off of commit 0a443dd made by `.ci/run` in a fresh
+clone on this machine, eight runs at a time with one ngspice thread each, beside the sign-off of
+commit f192fe8 before the counter's model came in. The sign-off runs only the benches that feed
+a row. The gm, idac and cco benches feed none, and you run them with `make sim-BENCH`.
 
-| Bench | CPU time a run | Runs in CI |
+| Bench | Before (f192fe8) | Now (0a443dd) | Runs in CI |
+|---|---|---|---|
+| top | 3646 to 4239 s | 643 (ss_hot) to 877 s (ff_cold); 1120 s at tt with the power pass | 5 |
+| search | about 117 s a sample | 81 to 119 s, 97 s on average | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
+| lag | about 240 s | 176 to 264 s | 5 |
+| capture | about 220 s | 118 to 228 s | 5 |
+| counter | about 205 s | 120 to 178 s | 5 |
+| etf | about 4 s | 3 to 4 s | 5 |
+| startup, bias_loop | a few seconds each | about 1 s each | 5 each |
+| sequencer_reset | about 1 s | under 1 s | 1 |
+| All | 452 CPU-minutes, 72 minutes of wall time | 182 CPU-minutes (180 of user time), 24.4 minutes of wall time | |
+
+The times a run are wall times from the run folders' files, and with eight runs on eight cores
+they match the CPU times that the top bench prints for its own ngspice runs to a few seconds.
+Outside CI, `make whole` took 4190 s at tt and 3990 s at ss_hot, and search_fast about 2070 s
+at tt (commit 910a57b, 7-bit counter; not run since).
+
+The sign-off now fits CI's 30 minutes on eight cores but not the 120 CPU-minutes that it should
+take, and the top bench's tt run takes 18.7 CPU-minutes against 15. Both stand in
+signoff/pending. What was tried, each at tt:
+
+| Attempt | Figure | Run |
 |---|---|---|
-| top | 3646 (ss_hot) to 4239 s (ff_cold) | 5 |
-| search | about 117 s a sample | 41 (5 corners, 12 samples at each of tt, ss_cold and ff_hot) |
-| lag | about 240 s | 5 |
-| capture | about 220 s | 5 |
-| counter | 188 (ss_hot) to 234 s (tt), run alone one corner at a time | 5 |
-| etf | about 4 s | 5 |
-| startup, bias_loop | a few seconds each | 5 each |
-| sequencer_reset | about 1 s | 1 |
-| search_fast | about 2070 s at tt (commit 910a57b, 7-bit counter; not run since) | none |
+| The counter's model in the top bench, behind its transistor clock path and first direction flop | a top run from 3646 to 4239 s down to 643 to 877 s, and 452 to 182 CPU-minutes in all | sign-off of 0a443dd |
+| The mixed bench's step from 100 ps to 5 ns | 1223 s at 100 ps, 756 s at 200 ps, 881 s at 2 ns; from 500 ps the direction flop switched before its clock | design failures, section Mixed bench's step |
+| reltol 2e-3 on the search and the top bench | search 135 to 91 s with its CCO reading moved from −0.23% to +0.40%; top 557 s at 500 ps with the search code moved to 37, the CCO reading to +1.80% and the capture not decoding | one run each |
+| trtol 15 on the search | tt 135 to 98 s, but ff_hot's code moved from 19 to 18 and its CCO reading from +1.96% to −2.82% | one run each at tt, ss_cold and ff_hot |
 
-The whole sign-off took 72 minutes of wall time on eight cores and 452 CPU-minutes, and the
-five top runs set its wall time. That is more than twice the 200 CPU-minutes that the project
-allows, and above the 60 minutes of wall time that CI should take on eight cores; both stand in
-signoff/pending. ngspice evaluates every transistor at every time point, idle or not, so the
-whole circuit's cost follows its transistor count: the 8-bit counter (about 1000 transistors),
-the capture (275) and the core take about 62 to 71 CPU-minutes a corner over the 17.1 us of the
-test. The benches run ngspice with the KLU solver. The top bench keeps trtol at 7 with device
-bypass and a 100 ps step, because ngspice lowers trtol to 1 when d_cosim is in the circuit and
-the counter's transistors then hold the step near 30 ps.
+The search runs (66 CPU-minutes) and the top runs (69) together stay above the budget, and every
+row stays in CI. ngspice evaluates every transistor at every time point, so a bench's cost
+follows its transistor count, and the CCO's edges set most time points. The benches run ngspice
+with the KLU solver, device bypass and trtol 7, because ngspice lowers trtol to 1 when d_cosim
+is in the circuit. The top bench steps the mixed pass at 200 ps and the power pass at 200 ps, and
+`make whole` at 100 ps.
