@@ -26,9 +26,7 @@ def last_release(run, nodes=NODES):
 
 def signed_edges(run, start, stop, enable, nodes=NODES):
     """Clock-leaf edges after start up to stop, gated by enable and signed by the synchronised direction."""
-    bench.require_run_until(run, stop, "the end of the counted span")
-    return measure.signed_edge_count(run.edges(nodes.clock), run.time, run.wave(enable),
-                                     run.wave(nodes.direction), run.low, run.high, start, stop)
+    return bench.counted_total(run, start, stop, nodes.clock, enable, nodes.direction)
 
 
 def skip_changes(run, start, stop, nodes=NODES):

@@ -128,5 +128,4 @@ def one_event_each(times, events, end):
 
 def wrapped(value, bits):
     """A difference of unsigned words taken modulo 2**bits, from -2**(bits - 1) up."""
-    span = 1 << bits
-    return int((int(value) + span // 2) % span - span // 2)
+    return signed(int(value) % (1 << bits), bits)
