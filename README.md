@@ -230,6 +230,9 @@ a row. The gm, idac and cco benches feed none, and you run them with `make sim-B
 
 The times a run are wall times from the run folders' files, and with eight runs on eight cores
 they match the CPU times that the top bench prints for its own ngspice runs to a few seconds.
+The machine's speed varies: `.ci/run` of commit 97a5d04, with the same figures, took 223
+CPU-minutes and 29.8 minutes of wall time, with the top bench's tt run at 1405 s and the
+slowest lag run at 290 s. The minutes limits are set at 2.5 times the slower of the two runs.
 Outside CI, `make whole` took 4190 s at tt and 3990 s at ss_hot, and search_fast about 2070 s
 at tt (commit 910a57b, 7-bit counter; not run since).
 
