@@ -24,9 +24,11 @@ BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc
                "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_1")
 
 # Take the power over the first frame of the test on transistors, which starts from a stored code
+# The kit cells of that pass are their own layouts, extracted with their junctions and wiring.
 POWER_CORNER = "tt"
 POWER_FRAMES = 1
 POWER_STOP = 3.35e-6
+EXTRACTED_CELLS = ROOT / "build/kit_cells"
 
 # Read the capture when the sequencer registers it, 6 clocks after each change
 FINE_READ = 6 * bench.CLOCK_PERIOD
@@ -72,7 +74,16 @@ def trim_sources(vdd, code):
     return lines
 
 
-def write_deck(folder, name, header, netlist, vdd, mixed, stop, step, code=None):
+def extracted_netlists(folder, netlist):
+    """Copies of the cell netlist and the bench's kit cells with every kit cell's extracted layout."""
+    paths = []
+    for source, target in ((netlist, "power_cells.spice"), (folder / "bench_cells.spice", "power_bench_cells.spice")):
+        (folder / target).write_text(kit.with_extracted_cells(pathlib.Path(source).read_text(), EXTRACTED_CELLS))
+        paths.append(folder / target)
+    return paths
+
+
+def write_deck(folder, name, header, netlist, vdd, mixed, stop, step, code=None, extracted=False):
     # Include the readout and its sequencer, with the counter as its model or on transistors
     if mixed:
         parts = [
@@ -89,11 +100,11 @@ def write_deck(folder, name, header, netlist, vdd, mixed, stop, step, code=None)
             f".include {ROOT / 'benches/whole.spice'}",
         ]
         probes = TRANSISTOR
+    cells = extracted_netlists(folder, netlist) if extracted else (netlist, folder / "bench_cells.spice")
     lines = [
         f"Whole readout, fixed phase at 22.5 and 67.5 degrees, {name}",
         f".include {header}",
-        f".include {netlist}",
-        f".include {folder / 'bench_cells.spice'}",
+        *(f".include {path}" for path in cells),
         f".param etf_amp={ETF_AMP}",
         f".include {ROOT / 'benches/models.spice'}",
         f".include {ROOT / 'benches/etf.spice'}",
@@ -289,10 +300,11 @@ def main():
     print("reading top.raw", flush=True)
     code = analyse(folder / "top.raw", MIXED)
 
-    # Run the first frame of the test on transistors from the code that the search found
+    # Run the first frame of the test on transistors from the code that the search found, with
+    # the kit cells extracted
     if os.environ.get("SIGNOFF_CORNER") == POWER_CORNER:
         deck = write_deck(folder, "power", header, netlist, vdd, mixed=False, stop=POWER_STOP,
-                          step=POWER_STEP, code=code)
+                          step=POWER_STEP, code=code, extracted=True)
         run_ngspice(deck, folder)
         print("reading power.raw", flush=True)
         analyse_power(folder / "power.raw", code)

@@ -312,3 +312,14 @@ which kept the flop behind its clock at tt and every total within one count of t
 run. Relaxing reltol to 2e-3 at 500 ps cut the CPU time to 557 s but moved the search code to 37
 and the CCO reading to +1.80%, and the capture read a code that no phase can give, so the
 benches keep the default reltol.
+
+Readout power read low on the kit's plain cell netlist
+------------------------------------------------------
+The benches took the sky130_fd_sc_hd cells from the kit's plain netlist, whose devices carry no
+junction areas or perimeters and which has no wiring. In the cells as laid out, the counter's
+flops and clock tree switch about twice that capacitance at 150 MHz (0.225 against 0.121 mW for
+the counter alone at tt), so the power pass read 0.499 mW where the extracted cells give
+0.613 mW, above the 0.6 mW limit. The power pass now runs each kit cell as its layout, extracted
+from the kit with Magic, capacitance only. Magic first wrote every coupling of zero value, and
+those zero capacitors made ngspice about four times slower, so couplings under 0.01 fF are left
+out.

@@ -27,6 +27,38 @@ def kit_subcircuits(names, defined, library=KIT_CELLS):
     return "\n".join(blocks) + "\n"
 
 
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)([^\n]*)\n.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
+
+
+def subcircuit_blocks(text):
+    """Each .subckt block of a netlist, by lower-case name, with its port names."""
+    return {match.group(1).lower(): (match.group(0), match.group(2).split()) for match in SUBCIRCUIT.finditer(text)}
+
+
+def with_extracted_cells(text, folder):
+    """A netlist whose kit-cell subcircuits are replaced by the layouts extracted into a folder.
+
+    Each extracted subcircuit must keep the ports of the one it replaces, in the same order.
+    """
+    folder = pathlib.Path(folder)
+
+    def extracted(match):
+        name, ports = match.group(1).lower(), match.group(2).split()
+        if not name.startswith("sky130_fd_sc_hd__"):
+            return match.group(0)
+        path = folder / f"{name}.spice"
+        if not path.exists():
+            raise SystemExit(f"no extracted layout of {name} in {folder}: run make cells first")
+        block = subcircuit_blocks(path.read_text()).get(name)
+        if block is None:
+            raise SystemExit(f"{path} does not define {name}")
+        if [port.lower() for port in block[1]] != [port.lower() for port in ports]:
+            raise SystemExit(f"{name} has ports {block[1]} in {path}, not {ports}")
+        return block[0]
+
+    return SUBCIRCUIT.sub(extracted, text)
+
+
 Bench = collections.namedtuple("Bench", "folder header netlist vdd")
 
 

@@ -64,7 +64,8 @@ from one `signoff run` of the tree of commit 0a443dd, the run that CI makes. The
 every analog block and the capture on transistors, with the counter's clock path and first
 direction flop on transistors and the rest of the counter as its cycle-true model in d_cosim. At
 tt a second pass of the same bench runs everything on transistors, counter included, for the
-power row. The search bench runs the counter as its cycle-true model, and the counter bench runs
+power row, with each sky130_fd_sc_hd cell as its own layout extracted from the kit (junction
+areas, perimeters and wiring capacitance, `make cells`). The search bench runs the counter as its cycle-true model, and the counter bench runs
 the transistor counter from the CCO at every corner.
 
 | Row | Limit | Figure (worst corner) | Bench |
@@ -78,7 +79,7 @@ the transistor counter from the CCO at every corner.
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.835 degrees (ff_cold); spread 0.109 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
-| power | at most 0.6 mW at tt | 0.499 mW (tt, second pass on transistors) | top |
+| power | at most 0.6 mW at tt | 0.613 mW, missed (tt, second pass on transistors with the kit cells extracted, top bench run alone at tt) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner, with the CCO swept from below 73 MHz to above 276 MHz | counter |
 | counter_model_exact (own row) | 0 counts | 0 at every corner | top |
@@ -124,7 +125,8 @@ The raw totals are the counter's words. The resolved totals count the CCO's cycl
 strobes, the captured totals add each change's captured fraction to the raw total, and the
 totals over the counted edges are what the counter would hold if it turned at each change
 itself, which the captured totals should meet. The analog power excludes the counter, which
-runs as its model here. The readout power at tt, counter included, is 0.499 mW.
+runs as its model here. The readout power at tt, counter included and its kit cells extracted,
+is 0.613 mW.
 
 | Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Analog power |
 |---|---|---|---|---|---|---|---|
@@ -196,6 +198,7 @@ The project needs these tools, which it does not contain:
 | Icarus Verilog 13 | the sequencer image for d_cosim, the RTL tests |
 | Python 3 with numpy and pytest | the measurement package `ola` and its tests |
 | sky130A under `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
+| Magic | extracts the sky130_fd_sc_hd cells from the kit's layouts for the power pass |
 
 ## Contents
 
@@ -235,6 +238,10 @@ CPU-minutes and 29.8 minutes of wall time, with the top bench's tt run at 1405 s
 slowest lag run at 290 s. The minutes limits are set at 2.5 times the slower of the two runs.
 Outside CI, `make whole` took 4190 s at tt and 3990 s at ss_hot, and search_fast about 2070 s
 at tt (commit 910a57b, 7-bit counter; not run since).
+
+With the kit cells extracted, the power pass took 717 s against 561 s on the kit's plain
+netlist, and the mixed pass before it 1106 s (the top bench run alone at tt, beside other runs on
+the machine), so the top bench's tt run takes about 30 CPU-minutes and its minutes limit is 80.
 
 The sign-off now fits CI's 30 minutes on eight cores but not the 120 CPU-minutes that it should
 take, and the top bench's tt run takes 18.7 CPU-minutes against 15. Both stand in
