@@ -43,7 +43,9 @@ Cw_ph1 ph1 0 5f
 Cw_ph3 ph3 0 5f
 Cw_ph5 ph5 0 5f
 
-* counter clock tree, leaves loaded as in ola_counter
+* counter clock tree
+* The sclk leaf carries its load in ola_counter. The cclk leaf carries more than its 14.4 fF of
+* pins there, but nothing that the capture uses hangs on it.
 Xtrunk clk 0 0 vdd vdd ctree sky130_fd_sc_hd__clkbuf_4
 Xcclk ctree 0 0 vdd vdd cclk sky130_fd_sc_hd__clkbuf_4
 Xsclk ctree 0 0 vdd vdd sclk sky130_fd_sc_hd__clkbuf_4

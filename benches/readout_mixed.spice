@@ -6,10 +6,10 @@
 .subckt ola_counter_front vdd vss clk up en sat skip rst_n strobe cclk up_s1
 Xgate clk rst_n vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1 $ one input on the CCO's clock, drives the trunk alone
 Xclkbuf gclk vss vss vdd vdd ctree sky130_fd_sc_hd__clkbuf_4 $ drives the two leaves and nothing else
-Xcclk ctree vss vss vdd vdd cclk sky130_fd_sc_hd__clkbuf_4 $ ten counter and control flops plus the word clock gate
+Xcclk ctree vss vss vdd vdd cclk sky130_fd_sc_hd__clkbuf_4 $ four counter and control flops plus the two clock gates
 Xsclk ctree vss vss vdd vdd sclk sky130_fd_sc_hd__clkbuf_4 $ eight synchroniser flops, near the cclk leaf's load
 Xup1 sclk up rst_n vss vss vdd vdd up_s1 sky130_fd_sc_hd__dfrtp_1 $ one flop input and the up_s1 port
-Ccclk_pins cclk vss 20.96f $ ten dfrtp_1 clock pins and the word clock's clkinv_1
+Ccclk_pins cclk vss 14.36f $ four dfrtp_1 clock pins, the word clock's clkinv_1 and the upper bits' dlclkp_2
 Csclk_pins sclk vss 12.55f $ seven synchroniser flops' clock pins
 Cup_s1_pin up_s1 vss 1.98f $ the second direction flop's D
 Crst_pins rst_n vss 64.73f $ reset pins of the other eighteen dfrtp flops

@@ -7,8 +7,16 @@
 * pulse every counting flop has its D equal to its Q.
 Xgate clk rst_n vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1 $ one input on the CCO's clock, drives the trunk alone
 Xclkbuf gclk vss vss vdd vdd ctree sky130_fd_sc_hd__clkbuf_4 $ drives the two leaves and nothing else
-Xcclk ctree vss vss vdd vdd cclk sky130_fd_sc_hd__clkbuf_4 $ ten counter and control flops plus the word clock gate
+Xcclk ctree vss vss vdd vdd cclk sky130_fd_sc_hd__clkbuf_4 $ four counter and control flops plus the two clock gates
 Xsclk ctree vss vss vdd vdd sclk sky130_fd_sc_hd__clkbuf_4 $ eight synchroniser flops, near the cclk leaf's load
+
+* Clock bits 2 to 7 only when the count carries into bit 2
+* Every toggle term above bit 1 holds t2, so a masked edge would leave those bits as they are.
+* The gate's latch is open while cclk is low and closes at its rising edge, after t2 has
+* settled. The gate hangs on the cclk leaf rather than the trunk, so the synchroniser leaf and
+* up_s1 keep their timing, and bits 2 to 7 take their edge a gate's delay after bits 0 and 1,
+* well within the clock-to-Q and three gates between them.
+Xugate cclk t2 vss vss vdd vdd uclk sky130_fd_sc_hd__dlclkp_2 $ six flop clocks, an edge as sharp as a leaf's
 
 * Synchronise direction, cleared with the counter
 Xup1 sclk up rst_n vss vss vdd vdd up_s1 sky130_fd_sc_hd__dfrtp_1 $ one flop input and the up_s1 port
@@ -54,7 +62,7 @@ Xg23 x2 x3 vss vss vdd vdd g23 sky130_fd_sc_hd__and2_1 $ pair term into four gat
 Xg45 x4 x5 vss vss vdd vdd g45 sky130_fd_sc_hd__and2_1 $ pair term into one gate
 Xg46 x4 x5 x6 vss vss vdd vdd g46 sky130_fd_sc_hd__and3_1 $ triple term into one gate
 Xt1 ce x0 vss vss vdd vdd t1 sky130_fd_sc_hd__and2_1 $ one xor input
-Xt2 ce x0 x1 vss vss vdd vdd t2 sky130_fd_sc_hd__and3_1 $ one xor input
+Xt2 ce x0 x1 vss vss vdd vdd t2 sky130_fd_sc_hd__and3_1 $ one xor input and the upper clock gate
 Xt3 ce x0 x1 x2 vss vss vdd vdd t3 sky130_fd_sc_hd__and4_1 $ one xor input
 Xt4 ce g01 g23 vss vss vdd vdd t4 sky130_fd_sc_hd__and3_1 $ one xor input
 Xt5 ce g01 g23 x4 vss vss vdd vdd t5 sky130_fd_sc_hd__and4_1 $ one xor input
@@ -72,12 +80,12 @@ Xd6 q6 t6 vss vss vdd vdd d6 sky130_fd_sc_hd__xor2_1 $ one flop input
 Xd7 q7 t7 vss vss vdd vdd d7 sky130_fd_sc_hd__xor2_1 $ one flop input
 Xq0 cclk d0 rst_n vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1 $ three gate inputs, the word flop and the port
 Xq1 cclk d1 rst_n vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
-Xq2 cclk d2 rst_n vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
-Xq3 cclk d3 rst_n vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
-Xq4 cclk d4 rst_n vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
-Xq5 cclk d5 rst_n vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
-Xq6 cclk d6 rst_n vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1 $ three gate inputs, the word flop and the port
-Xq7 cclk d7 rst_n vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1 $ one gate input, the word flop and the port
+Xq2 uclk d2 rst_n vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
+Xq3 uclk d3 rst_n vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
+Xq4 uclk d4 rst_n vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
+Xq5 uclk d5 rst_n vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1 $ two gate inputs, the word flop and the port
+Xq6 uclk d6 rst_n vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1 $ three gate inputs, the word flop and the port
+Xq7 uclk d7 rst_n vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1 $ one gate input, the word flop and the port
 
 * Gate the word clock on the falling edge while latch is high
 * The gate's latch is open while cclk is high, so latch settles before the falling edge.

@@ -283,3 +283,22 @@ Fifth review: the sign-off's cost
      - The guide's CPU time per bench and the sign-off's wall time (section Run times); own row
        counter_model_exact on the mixed bench; counter_exact on the counter bench. The sign-off
        still takes 182 CPU-minutes against 120, which stays on the pending list.
+
+Later finding: power on the kit's layouts
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The power pass read 0.499 mW on the kit's plain netlist; extracted, the readout drew
+       0.613 mW at tt.
+     - major
+     - Extracted kit cells in the power pass; counter bits 2 to 7 on a carry-enabled clock gate.
+     - Power row at tt.

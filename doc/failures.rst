@@ -316,10 +316,18 @@ benches keep the default reltol.
 Readout power read low on the kit's plain cell netlist
 ------------------------------------------------------
 The benches took the sky130_fd_sc_hd cells from the kit's plain netlist, whose devices carry no
-junction areas or perimeters and which has no wiring. In the cells as laid out, the counter's
-flops and clock tree switch about twice that capacitance at 150 MHz (0.225 against 0.121 mW for
-the counter alone at tt), so the power pass read 0.499 mW where the extracted cells give
-0.613 mW, above the 0.6 mW limit. The power pass now runs each kit cell as its layout, extracted
-from the kit with Magic, capacitance only. Magic first wrote every coupling of zero value, and
-those zero capacitors made ngspice about four times slower, so couplings under 0.01 fF are left
-out.
+junction areas or perimeters and which has no wiring. In the cells as laid out, the counter's flops
+and clock tree switch about twice that capacitance at 150 MHz, so the power pass read 0.499 mW
+where the extracted cells give 0.613 mW, above the 0.6 mW limit (top bench at tt). The power pass
+now runs each kit cell as its layout, extracted from the kit with Magic, capacitance only. Magic
+first wrote every coupling of zero value, and those zero capacitors made ngspice about four times
+slower, so couplings under 0.01 fF are left out.
+
+Most of the extra power was the clock of the counter's flops. Bits 2 to 7 now take their clock from
+a dlclkp_2 gate on the cclk leaf, enabled by the carry into bit 2, so while the count runs one way
+they see one edge in four, and the readout draws 0.588 mW (top bench's power pass at tt, schematic
+with the kit cells extracted). The gate sits on the cclk leaf, not on the trunk beside it, so that
+the synchroniser leaf and up_s1 keep their timing. The capture bench is that sensitive: with the
+gate on the trunk its codes at tt and 150 MHz fell from 23 to 21, and lowering its stand-in load on
+cclk from 26 to 19.4 fF moved its nearest change at ff_hot from 1.67 to 5.03 ps of a clock edge,
+past the 5 ps that its row allows, so that bench keeps 26 fF.
