@@ -221,7 +221,8 @@ Blocks
        ff_hot; worst DNL 0.011 LSB (idac bench, tt, ss_cold and ff_hot, commit 910a57b)
    * - ola_counter
      - a clock gate that stops the counter while it is held in reset, eight dfrtp toggle flops
-       with a two-level carry look-ahead, two-flop synchronisers on up, strobe and skip,
+       with a two-level carry look-ahead, bits 2 to 7 clocked through a second gate enabled by
+       the carry into bit 2, two-flop synchronisers on up, strobe and skip,
        saturation at 64, a count enable loaded from en at each synchronised strobe (the
        sequencer holds en steady around the strobe), eight dfxtp word flops on a gated
        falling-edge clock
@@ -309,11 +310,12 @@ totals miss the totals over the counted edges (54.35 and −42.77 at tt) by 6.7 
 (ss_hot) capture steps where they decode, against the 8 that one step per change would allow.
 
 At tt a second pass loads the searched code through trim_load and runs the first frame of the
-test with every block on transistors, counter included, at a 200 ps step, with each kit cell
-as its layout extracted from the kit. The readout draws 0.613 mW there, above the 0.6 mW limit. The same test with every block on transistors at a 100 ps step (make whole,
-outside CI) gives the same search code, raw totals of 55 and −42 and resolved totals within
-0.91 count at tt, and at ss_hot a search code one lower, 33, because the trial of code 34 counts
-within a count of the threshold.
+test with every block on transistors, counter included, at a 200 ps step, with each kit cell as
+its layout extracted from the kit. The readout draws 0.588 mW there (top bench at tt on commit
+403e91f, schematic with the kit cells extracted). The same test with every block on transistors
+at a 100 ps step (make whole, outside CI) gives the same search code, raw totals of 55 and −42
+and resolved totals within 0.91 count at tt, and at ss_hot a search code one lower, 33, because
+the trial of code 34 counts within a count of the threshold.
 
 With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 602 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
@@ -334,7 +336,7 @@ corner and the CCO's frequency, so the capture bench cannot decode at the ss cor
 sector at some phases. With four banks, N × K is 116 to 176 MHz/mV over the corners, against the
 160 that the zoom error needs. At ff_cold and ff_hot the readout drew 0.647 and 0.846 mW on
 transistors (sign-off of commit f192fe8), above the 0.6 mW that the specification sets at tt,
-where it draws 0.613 mW with the kit cells extracted. The IDAC's unit current
+where it draws 0.588 mW with the kit cells extracted. The IDAC's unit current
 follows the reference over the corners, so the LSB in CCO frequency is largest at ff_hot, and
 that sets how large K can be made before the codes needed leave the range of 4 to 59.
 

@@ -79,7 +79,7 @@ the transistor counter from the CCO at every corner.
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.835 degrees (ff_cold); spread 0.109 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
-| power | at most 0.6 mW at tt | 0.613 mW, missed (tt, second pass on transistors with the kit cells extracted, top bench run alone at tt) | top |
+| power | at most 0.6 mW at tt | 0.588 mW (tt, second pass on transistors with the kit cells extracted, top bench run alone at tt on commit 403e91f) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner, with the CCO swept from below 73 MHz to above 276 MHz | counter |
 | counter_model_exact (own row) | 0 counts | 0 at every corner | top |
@@ -126,7 +126,7 @@ strobes, the captured totals add each change's captured fraction to the raw tota
 totals over the counted edges are what the counter would hold if it turned at each change
 itself, which the captured totals should meet. The analog power excludes the counter, which
 runs as its model here. The readout power at tt, counter included and its kit cells extracted,
-is 0.613 mW.
+is 0.588 mW (top bench at tt on commit 403e91f).
 
 | Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Analog power |
 |---|---|---|---|---|---|---|---|
@@ -239,9 +239,9 @@ slowest lag run at 290 s. The minutes limits are set at 2.5 times the slower of 
 Outside CI, `make whole` took 4190 s at tt and 3990 s at ss_hot, and search_fast about 2070 s
 at tt (commit 910a57b, 7-bit counter; not run since).
 
-With the kit cells extracted, the power pass took 717 s against 561 s on the kit's plain
-netlist, and the mixed pass before it 1106 s (the top bench run alone at tt, beside other runs on
-the machine), so the top bench's tt run takes about 30 CPU-minutes and its minutes limit is 80.
+With the kit cells extracted and the counter's upper bits gated, the power pass took 662 s and
+the mixed pass before it 897 s (the top bench run alone at tt on commit 403e91f, beside other runs
+on the machine), so the top bench's tt run takes about 26 CPU-minutes and its minutes limit is 80.
 
 The sign-off now fits CI's 30 minutes on eight cores but not the 120 CPU-minutes that it should
 take, and the top bench's tt run takes 18.7 CPU-minutes against 15. Both stand in
