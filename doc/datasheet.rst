@@ -16,14 +16,17 @@ cycle, the part of a CCO cycle that the counter counted the old way, and the seq
 its code 6 clocks later.
 
 Every figure below comes from schematic simulation in ngspice with the sky130A models, junction
-areas on every device and 10 fF of estimated wire capacitance on every net between blocks. No
-block is drawn yet. Each figure names the bench and corner that made it. The top bench runs
-every analog block and the capture on transistors, with the counter's clock path and first
-direction flop on transistors and the rest of the counter as its cycle-true model in d_cosim,
-at a 500 ps step. At tt a second pass runs everything on transistors, counter included, with a
-200 ps step, and gives the readout power. The search bench, which runs the mismatch samples,
-runs the counter as its cycle-true model with a 300 ps step, which reads the CCO about 0.7% slow
-against a 5 ps step. The whole circuit on transistors at a 100 ps step runs outside CI.
+areas on every device of the project's own circuits and 10 fF of estimated wire capacitance on
+every net between blocks. The sky130_fd_sc_hd cells of the counter and the capture are their
+layouts extracted from the kit in the power pass, and the kit's plain netlist, whose devices
+carry no junction areas, in every other bench. No block is drawn yet. Each figure names the
+bench and corner that made it. The top bench runs every analog block and the capture on
+transistors, with the counter's clock path and first direction flop on transistors and the rest
+of the counter as its cycle-true model in d_cosim, at a 200 ps step. At tt a second pass runs
+everything on transistors, counter included, with a 200 ps step, and gives the readout power.
+The search bench, which runs the mismatch samples, runs the counter as its cycle-true model with
+a 300 ps step, which reads the CCO about 0.7% slow against a 5 ps step. The whole circuit on
+transistors at a 100 ps step runs outside CI.
 
 Operation
 ---------

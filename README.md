@@ -57,16 +57,17 @@ registers the capture's code 6 clocks after it, but nothing uses that code yet. 
 
 ## Results
 
-Every figure comes from schematic simulation (junction areas and estimated wire loads, no drawn
-layout yet) at the five corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
-−10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot (1.98 V, 125 C). They come
-from one `signoff run` of the tree of commit 0a443dd, the run that CI makes. The top bench runs
-every analog block and the capture on transistors, with the counter's clock path and first
-direction flop on transistors and the rest of the counter as its cycle-true model in d_cosim. At
-tt a second pass of the same bench runs everything on transistors, counter included, for the
-power row, with each sky130_fd_sc_hd cell as its own layout extracted from the kit (junction
-areas, perimeters and wiring capacitance, `make cells`). The search bench runs the counter as its cycle-true model, and the counter bench runs
-the transistor counter from the CCO at every corner.
+Every figure comes from schematic simulation (junction areas on the project's own devices and
+estimated wire loads, no drawn layout yet) at the five corners of the specification: tt (1.8 V,
+27 C), ss_cold (1.62 V, −10 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, −10 C) and ff_hot (1.98
+V, 125 C). They come from one `signoff run` of the tree of commit 0a443dd, the run that CI
+makes. The top bench runs every analog block and the capture on transistors, with the counter's
+clock path and first direction flop on transistors and the rest of the counter as its cycle-true
+model in d_cosim. At tt a second pass of the same bench runs everything on transistors, counter
+included, for the power row, with each sky130_fd_sc_hd cell as its own layout extracted from the
+kit (junction areas, perimeters and wiring capacitance, `make cells`). The search bench runs the
+counter as its cycle-true model, and the counter bench runs the transistor counter from the CCO
+at every corner.
 
 | Row | Limit | Figure (worst corner) | Bench |
 |---|---|---|---|
