@@ -314,11 +314,11 @@ totals miss the totals over the counted edges (54.35 and −42.77 at tt) by 6.7 
 
 At tt a second pass loads the searched code through trim_load and runs the first frame of the
 test with every block on transistors, counter included, at a 200 ps step, with each kit cell as
-its layout extracted from the kit. The readout draws 0.588 mW there (top bench at tt on commit
-403e91f, schematic with the kit cells extracted). The same test with every block on transistors
-at a 100 ps step (make whole, outside CI) gives the same search code, raw totals of 55 and −42
-and resolved totals within 0.91 count at tt, and at ss_hot a search code one lower, 33, because
-the trial of code 34 counts within a count of the threshold.
+its layout extracted from the kit. The readout draws 0.586 mW there (sign-off of commit 0a85d1d,
+schematic with the kit cells extracted). The same test with every block on transistors at a 100
+ps step (make whole, outside CI) gives the same search code, raw totals of 55 and −42 and
+resolved totals within 0.91 count at tt, and at ss_hot a search code one lower, 33, because the
+trial of code 34 counts within a count of the threshold.
 
 With the CCO forced fast by 60 uA more on ctrl, the first search trial runs at 602 MHz, the
 counter saturates at 64 in all six steps, and the search ends at code 0 with trim_error
@@ -339,7 +339,7 @@ corner and the CCO's frequency, so the capture bench cannot decode at the ss cor
 sector at some phases. With four banks, N × K is 116 to 176 MHz/mV over the corners, against the
 160 that the zoom error needs. At ff_cold and ff_hot the readout drew 0.647 and 0.846 mW on
 transistors (sign-off of commit f192fe8), above the 0.6 mW that the specification sets at tt,
-where it draws 0.588 mW with the kit cells extracted. The IDAC's unit current
+where it draws 0.586 mW with the kit cells extracted. The IDAC's unit current
 follows the reference over the corners, so the LSB in CCO frequency is largest at ff_hot, and
 that sets how large K can be made before the codes needed leave the range of 4 to 59.
 

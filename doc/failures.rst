@@ -325,9 +325,21 @@ slower, so couplings under 0.01 fF are left out.
 
 Most of the extra power was the clock of the counter's flops. Bits 2 to 7 now take their clock from
 a dlclkp_2 gate on the cclk leaf, enabled by the carry into bit 2, so while the count runs one way
-they see one edge in four, and the readout draws 0.588 mW (top bench's power pass at tt, schematic
-with the kit cells extracted). The gate sits on the cclk leaf, not on the trunk beside it, so that
-the synchroniser leaf and up_s1 keep their timing. The capture bench is that sensitive: with the
-gate on the trunk its codes at tt and 150 MHz fell from 23 to 21, and lowering its stand-in load on
-cclk from 26 to 19.4 fF moved its nearest change at ff_hot from 1.67 to 5.03 ps of a clock edge,
-past the 5 ps that its row allows, so that bench keeps 26 fF.
+they see one edge in four, and the readout draws 0.588 mW (top bench's power pass at tt on commit
+403e91f, schematic with the kit cells extracted). The gate sits on the cclk leaf, not on the trunk
+beside it, so that the synchroniser leaf and up_s1 keep their timing. The capture bench is that
+sensitive: with the gate on the trunk its codes at tt and 150 MHz fell from 23 to 21, and lowering
+its stand-in load on cclk from 26 to 19.4 fF moved its nearest change at ff_hot from 1.67 to 5.03
+ps of a clock edge, past the 5 ps that its row allows, so that bench keeps 26 fF.
+
+Captured totals that move with any change of the netlist
+--------------------------------------------------------
+The top bench's captured totals move with changes that touch nothing in the capture. A 0.01 fF
+change of the 21 fF stand-in load on cclk, which the capture does not use, moved the figure at
+ff_cold from 11.35 to 8.83 steps and at ff_hot from 6.72 to 9.46, and ss_hot's 17.91 became a code
+that does not decode (top bench on commit 6c457fc, with and without that change). Any change of the
+netlist moves ngspice's time points and, over the 16 us run, the ring's phase at each change of
+direction, and the capture's misreads depend on where each change falls against the ring's edges.
+With the counter's upper bits gated the figures are 7.78 (tt), 16.66 (ff_cold) and 7.44 steps
+(ff_hot), with no decode at ss_cold and ss_hot (sign-off of commit 0a85d1d). The capture's rebuild
+is the fix, and until then the row stands in the pending list.

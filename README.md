@@ -80,7 +80,7 @@ at every corner.
 | lag_least, lag_spread_deg | at least 0; spread at most 0.2 degrees | 0.835 degrees (ff_cold); spread 0.109 degrees | lag |
 | startup | at most 10 us | 0.91 us (ff_cold) | startup |
 | bias_loop_gain | at most 0.8 | 0.549 | bias_loop |
-| power | at most 0.6 mW at tt | 0.588 mW (tt, second pass on transistors with the kit cells extracted, top bench run alone at tt on commit 403e91f) | top |
+| power | at most 0.6 mW at tt | 0.586 mW (tt, second pass on transistors with the kit cells extracted, sign-off of commit 0a85d1d) | top |
 | sequencer_reset | 0 unknown outputs | 0 | sequencer_reset |
 | counter_exact (own row) | 0 counts | 0 at every corner, with the CCO swept from below 73 MHz to above 276 MHz | counter |
 | counter_model_exact (own row) | 0 counts | 0 at every corner | top |
@@ -127,7 +127,9 @@ strobes, the captured totals add each change's captured fraction to the raw tota
 totals over the counted edges are what the counter would hold if it turned at each change
 itself, which the captured totals should meet. The analog power excludes the counter, which
 runs as its model here. The readout power at tt, counter included and its kit cells extracted,
-is 0.588 mW (top bench at tt on commit 403e91f).
+is 0.586 mW in the sign-off of commit 0a85d1d and 0.588 mW in a run of the top bench alone on
+commit 403e91f, the same circuit. Magic writes each cell's couplings in a different order from
+one extraction to the next, and that order moves the figure by about 2 uW.
 
 | Corner | Search code | CCO from 150 MHz | Raw totals | Resolved | Captured | Over the counted edges | Analog power |
 |---|---|---|---|---|---|---|---|
