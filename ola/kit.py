@@ -8,31 +8,29 @@ import re
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def defined_subcircuits(netlist):
-    """Lower-case names of the subcircuits that a netlist file defines."""
-    text = pathlib.Path(netlist).read_text()
-    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def kit_subcircuits(names, defined, library=KIT_CELLS):
-    """Kit-cell subcircuits that a bench needs and the cell netlist does not define."""
-    wanted = [name for name in names if name.lower() not in defined]
-    text = pathlib.Path(library).read_text()
-    blocks = []
-    for name in wanted:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise SystemExit(f"kit cell {name} not found in {library}")
-        blocks.append(match.group(0))
-    return "\n".join(blocks) + "\n"
-
-
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)([^\n]*)\n.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 
 
 def subcircuit_blocks(text):
     """Each .subckt block of a netlist, by lower-case name, with its port names."""
     return {match.group(1).lower(): (match.group(0), match.group(2).split()) for match in SUBCIRCUIT.finditer(text)}
+
+
+def defined_subcircuits(netlist):
+    """Lower-case names of the subcircuits that a netlist file defines."""
+    return set(subcircuit_blocks(pathlib.Path(netlist).read_text()))
+
+
+def kit_subcircuits(names, defined, library=KIT_CELLS):
+    """Kit-cell subcircuits that a bench needs and the cell netlist does not define."""
+    wanted = [name for name in names if name.lower() not in defined]
+    found = subcircuit_blocks(pathlib.Path(library).read_text())
+    blocks = []
+    for name in wanted:
+        if name.lower() not in found:
+            raise SystemExit(f"kit cell {name} not found in {library}")
+        blocks.append(found[name.lower()][0])
+    return "\n".join(blocks) + "\n"
 
 
 def with_extracted_cells(text, folder):
