@@ -238,7 +238,9 @@ The times a run are wall times from the run folders' files, and with eight runs 
 they match the CPU times that the top bench prints for its own ngspice runs to a few seconds.
 The machine's speed varies: `.ci/run` of commit 97a5d04, with the same figures, took 223
 CPU-minutes and 29.8 minutes of wall time, with the top bench's tt run at 1405 s and the
-slowest lag run at 290 s. The minutes limits are set at 2.5 times the slower of the two runs.
+slowest lag run at 290 s. The minutes limits are set at 2.5 times the slower of the two runs. The sign-off of commit 4a04db6 (`.ci/run` in a fresh clone, 241 CPU-minutes of user time, 33
+minutes of wall time) was slower again, with the slowest lag run at 394 s and the slowest counter
+run at 334 s, so those two limits are 17 and 14 minutes.
 Outside CI, `make whole` took 4190 s at tt and 3990 s at ss_hot, and search_fast about 2070 s
 at tt (commit 910a57b, 7-bit counter; not run since).
 
